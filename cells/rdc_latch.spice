@@ -1,0 +1,2 @@
+.subckt rdc_latch VDDA VSSA CLK INP INN COMP
+.ends

@@ -1,0 +1,2 @@
+.subckt rdc_preamp VDDA VSSA PTAIL INP INN OUTP OUTN
+.ends

@@ -1,0 +1,60 @@
+# ==============================================================================
+# linearity.py : endpoint fit, code error, DNL and missing codes
+# ==============================================================================
+
+def endpoint_residuals(inputs, codes):
+    """Residuals of codes against the straight line through the first and last point."""
+    if len(inputs) != len(codes) or len(inputs) < 3:
+        raise ValueError("endpoint fit needs at least three points of equal count")
+    order = sorted(range(len(inputs)), key=lambda index: inputs[index])
+    first, last = order[0], order[-1]
+    span = inputs[last] - inputs[first]
+    if span == 0:
+        raise ValueError("endpoint fit needs two distinct inputs")
+    slope = (codes[last] - codes[first]) / span
+    return [codes[index] - (codes[first] + slope * (inputs[index] - inputs[first]))
+            for index in range(len(inputs))]
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def ideal_code(rsen, rref):
+    """Code of a perfect converter before rounding: 256 R_SEN / (4 R_REF)."""
+    return 256.0 * rsen / (4.0 * rref)
+
+
+def code_errors(rsens, codes, rref):
+    """Each code's centre against the ideal transfer, in LSB."""
+    return [code + 0.5 - ideal_code(rsen, rref) for rsen, code in zip(rsens, codes)]
+
+
+def unquantized_code(code, residue, vref):
+    """Code extended by the residue left after the bit-0 decision.
+
+    The bit-0 trial level is the final code with bit 0 set; the residue A - X
+    at that trial, in LSB of V_REF / 256, places the input inside the code.
+    """
+    trial = (code & ~1) | 1
+    return trial + residue / (vref / 256.0)
+
+
+def dnl_from_transitions(transitions):
+    """DNL of each code between consecutive transition levels, in LSB.
+
+    transitions[k] is the input (in LSB) at which the output steps from code
+    k to k + 1. A code with zero or negative width is missing and has a DNL
+    of -1 or below.
+    """
+    if len(transitions) < 3:
+        raise ValueError("DNL needs at least three transitions")
+    return [transitions[k + 1] - transitions[k] - 1.0 for k in range(len(transitions) - 1)]
+
+
+def missing_codes(dnl):
+    """Count of codes whose width is zero or less."""
+    return sum(1 for value in dnl if value <= -1.0)

@@ -1,0 +1,107 @@
+# ==============================================================================
+# sweep.py : figures of the converter's resistor sweep
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+from rdc.linearity import (code_errors, endpoint_residuals, unquantized_code,
+                           worst)
+from rdc.records import RecordError, read_records
+
+RREF_NOMINAL = 109e3
+CLOCK_PERIOD = 2e-6
+SWEEP_RUNS   = 11
+FOLD_RUNS    = (12, 13)
+REPEAT_RUN   = 14
+FOLD_OFFSET  = 3
+
+
+def conversions(records):
+    """{(run, conversion): {...}} with code, residues and the run's settings."""
+    runs = {record["run"]: record for record in records["run"]}
+    table = {}
+    for record in records["code"]:
+        key = (record["run"], record["conversion"])
+        if key in table:
+            raise RecordError(f"code of run {key[0]} conversion {key[1]} given twice")
+        if record["run"] not in runs:
+            raise RecordError(f"code of run {record['run']} has no run record")
+        table[key] = dict(runs[record["run"]], code=record["code"], residues={})
+    for record in records["residue"]:
+        key = (record["run"], record["conversion"])
+        if key not in table:
+            raise RecordError(f"residue of run {key[0]} conversion {key[1]} has no code")
+        table[key]["residues"][record["state"]] = (record["strobe"], record["settled"])
+    for key, entry in table.items():
+        if sorted(entry["residues"]) != list(range(5, 14)):
+            raise RecordError(f"run {key[0]} conversion {key[1]} lacks residues of states 5 to 13")
+        entry["unquantized"] = 256 * (entry["code"] >> 8) + unquantized_code(
+            entry["code"] & 0xFF, entry["residues"][13][1], entry["vref"])
+    return table
+
+
+def figures(records):
+    """Figures of the sweep bench, as {name: value}."""
+    table = conversions(records)
+    expected = [(run, 1) for run in range(1, REPEAT_RUN + 1)] + [(REPEAT_RUN, 2)]
+    missing = [key for key in expected if key not in table]
+    if missing:
+        raise RecordError(f"conversions missing from the log: {missing}")
+
+    sweep = [table[(run, 1)] for run in range(1, SWEEP_RUNS + 1)]
+    rsens = [entry["rsen"] for entry in sweep]
+    codes = [entry["code"] for entry in sweep]
+    fit = endpoint_residuals(rsens, codes)
+    systematic = endpoint_residuals(rsens, [entry["unquantized"] for entry in sweep])
+    raw = code_errors(rsens, codes, RREF_NOMINAL)
+
+    residuals = []
+    for entry in table.values():
+        lsb = entry["vref"] / 256.0
+        residuals += [abs(strobe - settled) / lsb
+                      for strobe, settled in entry["residues"].values()]
+
+    done = {(record["run"], record["conversion"]): record["time"] for record in records["done"]}
+    if (REPEAT_RUN, 1) not in done or (REPEAT_RUN, 2) not in done:
+        raise RecordError("the repeat run lacks its two DONE times")
+    currents = [record["microamps"] for record in records["current"] if record["run"] == REPEAT_RUN]
+    if len(currents) != 1:
+        raise RecordError("the repeat run needs exactly one supply current record")
+
+    low, high = (table[(run, 1)]["code"] for run in FOLD_RUNS)
+    tracks = [max(record["track_a"], record["track_x"]) for record in records["run"]]
+
+    return {
+        "fit_error_lsb":       abs(worst(fit)),
+        "systematic_lsb":      abs(worst(systematic)),
+        "code_error_lsb":      abs(worst(raw)),
+        "cycles":              (done[(REPEAT_RUN, 2)] - done[(REPEAT_RUN, 1)]) / CLOCK_PERIOD,
+        "idda_ua":             currents[0],
+        "repeat_lsb":          abs(table[(REPEAT_RUN, 2)]["unquantized"]
+                                   - table[(REPEAT_RUN, 1)]["unquantized"]),
+        "strobe_residual_lsb": max(residuals),
+        "fold_gap_lsb":        high - low - FOLD_OFFSET,
+        "op_track_mv":         1e3 * max(tracks),
+    }, sweep
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values, sweep = figures(read_records(folder / "run.log"))
+    except (RecordError, ValueError) as error:
+        print(f"rdc.sweep: {error}", file=sys.stderr)
+        return 1
+    for entry in sweep:
+        print(f"code at {entry['rsen'] / 1e3:.0f} kOhm: {entry['code']} "
+              f"(unquantized {entry['unquantized']:.2f})")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
