@@ -8,7 +8,7 @@ CONFIG  := signoff/rdc.toml
 RTL     := rtl/rdc_sar.sv rtl/rdc_sar_cosim.v
 COSIM   := build/rtl/rdc_sar_cosim.so
 
-.PHONY: all rtl lint test sweep signoff clean
+.PHONY: all deps rtl lint test sweep signoff clean
 
 all: rtl
 
@@ -34,7 +34,10 @@ lint:
 # Tests and runs
 # ------------------------------------------------------------------------------
 
-test:
+deps:
+	$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install -q "pytest==9.2.0"
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 sweep: rtl

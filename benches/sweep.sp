@@ -1,4 +1,8 @@
-* rdc sweep : resistor sweep through the whole converter
+rdc resistor sweep
+
+* ==============================================================================
+* sweep.sp : resistor sweep through the whole converter
+* ==============================================================================
 
 * ==============================================================================
 * Include
@@ -28,86 +32,95 @@
 * strobes on the falling edge 1 us later.
 
 .control
-set num_threads=1
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref) i(vdda)
 + v(DONE) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2)
 + v(CODE1) v(CODE0)
 
-* Fold points, from the operating point at 436 kOhm
+* ------------------------------------------------------------------------------
+* Fold points
+* ------------------------------------------------------------------------------
+* 4 R_REF is found from the operating point at 436 kOhm, where the mirror
+* ratio and R_REF are those of this corner.
+
 alterparam rsen = 436k
 reset
 op
 let rfold = 436k * v(xtop.xcore.ref) / v(sen)
-let fold_lo = rfold * (1 - 1.5 / 256)
-let fold_hi = rfold * (1 + 1.5 / 256)
-set rlo = "$&fold_lo"
-set rhi = "$&fold_hi"
+let fold_low = rfold * (1 - 1.5 / 256)
+let fold_high = rfold * (1 + 1.5 / 256)
+set rlow = "$&fold_low"
+set rhigh = "$&fold_high"
 destroy all
 
-* Eleven sweep points and two fold points convert once. The last run holds
-* START high at 700 kOhm for two conversions back to back.
-set points = ( 200k 250k 300k 350k 400k 450k 500k 550k 600k 650k 700k $rlo $rhi 700k )
-let run = 0
-foreach rs $points
-  let run = run + 1
-  if run < 14
-    let conversions = 1
+* ------------------------------------------------------------------------------
+* Conversions
+* ------------------------------------------------------------------------------
+* Runs 1 to 11 are the sweep, 12 and 13 the fold points, and run 14 holds
+* START high at 700 kOhm for two conversions back to back. Waveforms are
+* linearized on a 10 ns grid, so sample n is at n times 10 ns.
+
+set points = ( 200k 250k 300k 350k 400k 450k 500k 550k 600k 650k 700k $rlow $rhigh 700k )
+foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  set rs = $points[$run]
+  if $run lt 14
+    set conversions = 1
     alterparam tstart = 4.5u
   else
-    let conversions = 2
+    set conversions = 2
     alterparam tstart = 100u
   end
   alterparam rsen = $rs
   reset
-  let tstop = 1u + 30u * conversions
+  let tstop = 1u + 30u * $conversions
   tran 10n $&tstop
+  linearize
 
   let vth = v(vddd)[0] / 2
   let track_a = abs(v(xtop.xcore.a)[0] - v(sen)[0])
   let track_x = abs(v(xtop.xcore.x)[0] - v(sen)[0])
   let vref0 = v(xtop.xcore.ref)[0]
   let sen0 = v(sen)[0]
-  echo "rdc run $&run rsen $rs conversions $&conversions vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x"
+  echo "rdc run $run rsen $rs conversions $conversions vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x"
+  let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
 
-  let conv = 1
-  while conv <= conversions
-    let base = 3u + 30u * (conv - 1)
-    let tread = base + 27u
+  let conversion = 1
+  while conversion le $conversions
+    let base = 300 + 3000 * (conversion - 1)
+
+    * CODE is valid from the start of state 14, read 1 us into it
+    let read = base + 2700
     let code = 0
     let weight = 256
     foreach pin code8 code7 code6 code5 code4 code3 code2 code1 code0
-      meas tran level find v($pin) at=$&tread
-      if level > vth
+      let level = v($pin)[read]
+      if level gt vth
         let code = code + weight
       end
       let weight = weight / 2
     end
-    echo "rdc code $&run $&conv $&code"
+    echo "rdc code $run $&conversion $&code"
 
+    * Residue 10 ns before the strobe and 10 ns before the next edge
     let state = 5
-    while state <= 13
-      let tstrobe = base + 2u * (state - 1) + 1u - 2n
-      let tsettle = base + 2u * state - 2n
-      meas tran astrobe find v(xtop.xcore.a) at=$&tstrobe
-      meas tran xstrobe find v(xtop.xcore.x) at=$&tstrobe
-      meas tran asettle find v(xtop.xcore.a) at=$&tsettle
-      meas tran xsettle find v(xtop.xcore.x) at=$&tsettle
-      let rstrobe = astrobe - xstrobe
-      let rsettle = asettle - xsettle
-      echo "rdc residue $&run $&conv $&state $&rstrobe $&rsettle"
+    while state le 13
+      let strobe = base + 200 * (state - 1) + 100 - 1
+      let settle = base + 200 * state - 1
+      let at_strobe = residue[strobe]
+      let settled = residue[settle]
+      echo "rdc residue $run $&conversion $&state $&at_strobe $&settled"
       let state = state + 1
     end
-    let conv = conv + 1
+    let conversion = conversion + 1
   end
 
-  meas tran tdone1 when v(done)=$&vth rise=1
-  echo "rdc done $&run 1 $&tdone1"
-  if conversions > 1
-    meas tran tdone2 when v(done)=$&vth rise=2
-    echo "rdc done $&run 2 $&tdone2"
+  meas tran done_first when v(done)=$&vth rise=1
+  echo "rdc done $run 1 $&done_first"
+  if $conversions gt 1
+    meas tran done_second when v(done)=$&vth rise=2
+    echo "rdc done $run 2 $&done_second"
     meas tran idda avg i(vdda) from=3u to=33u
     let idda_ua = -1e6 * idda
-    echo "rdc current $&run $&idda_ua"
+    echo "rdc current $run $&idda_ua"
   end
   destroy all
 end

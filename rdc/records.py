@@ -18,7 +18,9 @@ LAYOUTS = {
                 ("strobe", float), ("settled", float)),
     "done":    (("run", int), ("conversion", int), ("time", float)),
     "current": (("run", int), ("microamps", float)),
-    "supply":  (("volts", float), ("code", int)),
+    "supply":  (("volts", float), ("code", int), ("residue", float),
+                ("vref", float), ("sen", float), ("track_a", float),
+                ("track_x", float)),
     "end":     (),
 }
 

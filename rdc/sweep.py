@@ -15,7 +15,7 @@ CLOCK_PERIOD = 2e-6
 SWEEP_RUNS   = 11
 FOLD_RUNS    = (12, 13)
 REPEAT_RUN   = 14
-FOLD_OFFSET  = 3
+FOLD_OFFSET  = 3.0
 
 
 def conversions(records):
@@ -43,7 +43,11 @@ def conversions(records):
 
 
 def figures(records):
-    """Figures of the sweep bench, as {name: value}."""
+    """Figures of the sweep bench, as {name: value}, and the sweep's entries.
+
+    The fold points sit 1.5 LSB either side of 4 R_REF, so their unquantized
+    codes differ by exactly 3 on a converter without a step at the fold.
+    """
     table = conversions(records)
     expected = [(run, 1) for run in range(1, REPEAT_RUN + 1)] + [(REPEAT_RUN, 2)]
     missing = [key for key in expected if key not in table]
@@ -70,7 +74,7 @@ def figures(records):
     if len(currents) != 1:
         raise RecordError("the repeat run needs exactly one supply current record")
 
-    low, high = (table[(run, 1)]["code"] for run in FOLD_RUNS)
+    low, high = (table[(run, 1)]["unquantized"] for run in FOLD_RUNS)
     tracks = [max(record["track_a"], record["track_x"]) for record in records["run"]]
 
     return {
@@ -96,8 +100,9 @@ def main(argv=None):
         print(f"rdc.sweep: {error}", file=sys.stderr)
         return 1
     for entry in sweep:
-        print(f"code at {entry['rsen'] / 1e3:.0f} kOhm: {entry['code']} "
-              f"(unquantized {entry['unquantized']:.2f})")
+        kilohms = round(entry["rsen"] / 1e3)
+        print(f"code_{kilohms}k = {entry['code']}")
+        print(f"unquantized_{kilohms}k = {entry['unquantized']:.3f}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

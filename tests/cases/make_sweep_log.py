@@ -1,0 +1,50 @@
+# ==============================================================================
+# make_sweep_log.py : records of an ideal converter for the sweep tests
+# ==============================================================================
+"""Writes ideal_sweep.log, the records that benches/sweep.sp would print for a
+converter with exact gain, R_REF = 109 kOhm and V_REF = 0.436 V. Run it from
+this folder to remake the file."""
+
+import math
+
+RREF = 109e3
+VREF = 0.436
+LSB  = VREF / 256
+POINTS = [200e3 + 50e3 * k for k in range(11)]
+FOLD = 4 * RREF
+POINTS += [FOLD * (1 - 1.5 / 256), FOLD * (1 + 1.5 / 256), 700e3]
+
+
+def conversion(rsen):
+    exact = 256 * rsen / (4 * RREF)
+    code = math.floor(exact)
+    lower = code & 0xFF
+    remainder = exact - 256 * (code >> 8)
+    trial = (lower & ~1) | 1
+    return code, (remainder - trial) * LSB
+
+
+def main():
+    lines = ["Circuit: rdc resistor sweep (ideal records)"]
+    for run, rsen in enumerate(POINTS, 1):
+        conversions = 2 if run == 14 else 1
+        sen = rsen * 1e-6
+        lines.append(f"rdc run {run} rsen {rsen:.6g} conversions {conversions} "
+                     f"vref {VREF} sen {sen:.6g} track_a 1e-07 track_x 2e-07")
+        code, residue = conversion(rsen)
+        for number in range(1, conversions + 1):
+            lines.append(f"rdc code {run} {number} {code}")
+            for state in range(5, 14):
+                value = residue if state == 13 else 0.25 * LSB
+                lines.append(f"rdc residue {run} {number} {state} {value:.6e} {value:.6e}")
+        lines.append(f"rdc done {run} 1 2.9e-05")
+        if conversions == 2:
+            lines.append(f"rdc done {run} 2 5.9e-05")
+            lines.append(f"rdc current {run} 14.2")
+    lines.append("rdc end")
+    with open("ideal_sweep.log", "w") as log:
+        log.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

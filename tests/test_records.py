@@ -1,0 +1,117 @@
+# ==============================================================================
+# test_records.py : sweep and supply figures from ngspice logs
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from rdc import supply, sweep
+from rdc.records import RecordError, read_records
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Ideal converter
+# ------------------------------------------------------------------------------
+
+def test_ideal_sweep_figures():
+    values, entries = sweep.figures(read_records(CASES / "ideal_sweep.log"))
+    assert [entry["code"] for entry in entries] == [
+        117, 146, 176, 205, 234, 264, 293, 322, 352, 381, 411]
+    assert values["code_error_lsb"] <= 0.5
+    assert values["systematic_lsb"] == pytest.approx(0.0, abs=1e-5)
+    assert values["fit_error_lsb"] == pytest.approx(0.81, abs=0.2)
+    assert values["cycles"] == pytest.approx(15.0)
+    assert values["idda_ua"] == pytest.approx(14.2)
+    assert values["repeat_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert values["strobe_residual_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert values["fold_gap_lsb"] == pytest.approx(0.0, abs=1e-4)
+    assert values["op_track_mv"] == pytest.approx(2e-4)
+
+
+def test_sweep_main_fails_without_log(capsys):
+    folder = CASES / "sweep_run"
+    assert sweep.main([str(folder)]) == 1
+    assert "sweep_run" in capsys.readouterr().err
+
+
+def test_fit_error_sees_a_bent_code(tmp_path):
+    text = (CASES / "ideal_sweep.log").read_text()
+    # 450 kOhm reads two codes high
+    log = tmp_path / "run.log"
+    log.write_text(text.replace("rdc code 6 1 264", "rdc code 6 1 266"))
+    values, _ = sweep.figures(read_records(log))
+    assert values["fit_error_lsb"] > 1.9
+    assert values["code_error_lsb"] == pytest.approx(266.5 - 264.2202, abs=1e-3)
+
+
+def test_fold_gap_sign(tmp_path):
+    # The point above the fold reading 0.4 LSB low is a step that narrows code 256
+    text = (CASES / "ideal_sweep.log").read_text().splitlines()
+    changed = []
+    for line in text:
+        words = line.split()
+        if words[:5] == ["rdc", "residue", "13", "1", "13"]:
+            value = float(words[5]) - 0.4 * 0.436 / 256
+            line = f"rdc residue 13 1 13 {value:.6e} {value:.6e}"
+        changed.append(line)
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(changed) + "\n")
+    values, _ = sweep.figures(read_records(log))
+    assert values["fold_gap_lsb"] == pytest.approx(-0.4, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Logs that must fail
+# ------------------------------------------------------------------------------
+
+def test_missing_log_names_the_file(tmp_path):
+    path = tmp_path / "run.log"
+    with pytest.raises(RecordError, match="run.log"):
+        read_records(path)
+
+
+def test_truncated_log_fails():
+    with pytest.raises(RecordError, match="truncated_sweep.log"):
+        read_records(CASES / "truncated_sweep.log")
+
+
+def test_garbled_log_fails():
+    with pytest.raises(RecordError, match="garbled_sweep.log:.*1x6"):
+        read_records(CASES / "garbled_sweep.log")
+
+
+def test_log_without_conversions_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ngspice crashed\nrdc end\n")
+    with pytest.raises(RecordError, match="missing"):
+        sweep.figures(read_records(log))
+
+
+def test_unknown_record_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("rdc codes 1 1 117\nrdc end\n")
+    with pytest.raises(RecordError, match="run.log:1"):
+        read_records(log)
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def test_supply_change():
+    values = supply.figures(read_records(CASES / "supply.log"))
+    assert values["code_change_lsb"] == 1
+    lsb_low, lsb_high = 0.436 / 256, 0.437 / 256
+    low = 263 + 3.1e-4 / lsb_low
+    high = 265 - 4.0e-4 / lsb_high
+    assert values["shift_lsb"] == pytest.approx(high - low)
+
+
+def test_supply_needs_both_ends(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "supply.log").read_text().replace("rdc supply 1.98", "rdc supply 1.8"))
+    with pytest.raises(RecordError, match="1.98"):
+        supply.figures(read_records(log))
