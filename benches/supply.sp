@@ -26,7 +26,8 @@ rdc supply change
 * Runs
 * ==============================================================================
 
-* VDDA and VDDD move together. Each supply gets its own transient from a DC
+* VDDA and VDDD move together. State s of the architecture's table starts at
+* 3 us + 2 us (s + 4), because the logic tracks for nine cycles. Each supply gets its own transient from a DC
 * operating point in track, and rdc.supply turns the records into figures.
 
 .control
@@ -39,7 +40,7 @@ foreach supply 1.62 1.98
   alterparam vdd = $supply
   alterparam vddd = $supply
   reset
-  tran 10n 31u
+  tran 10n 41u
   linearize
 
   let vth = v(vddd)[0] / 2
@@ -48,18 +49,20 @@ foreach supply 1.62 1.98
   let vref0 = v(xtop.xcore.ref)[0]
   let sen0 = v(sen)[0]
 
-  * CODE read 1 us into state 14, residue of the bit-0 trial at its end
+  * CODE read 1 us into state 14, residues of the last two trials at
+  * their strobes
   let code = 0
   let weight = 256
   foreach pin code8 code7 code6 code5 code4 code3 code2 code1 code0
-    let level = v($pin)[3000]
+    let level = v($pin)[4000]
     if level gt vth
       let code = code + weight
     end
     let weight = weight / 2
   end
-  let residue = v(xtop.xcore.a)[2899] - v(xtop.xcore.x)[2899]
-  echo "rdc supply $supply $&code $&residue $&vref0 $&sen0 $&track_a $&track_x"
+  let residue_bit1 = v(xtop.xcore.a)[3599] - v(xtop.xcore.x)[3599]
+  let residue_bit0 = v(xtop.xcore.a)[3799] - v(xtop.xcore.x)[3799]
+  echo "rdc supply $supply $&code $&residue_bit1 $&residue_bit0 $&vref0 $&sen0 $&track_a $&track_x"
   destroy all
 end
 echo "rdc end"

@@ -27,9 +27,10 @@ rdc resistor sweep
 * ==============================================================================
 
 * Every point is its own transient from a DC operating point in track. The
-* records "rdc ..." are turned into figures by rdc.sweep. State s of a
-* conversion starts at the rising edge 3 us + 2 us (s - 1); the comparator
-* strobes on the falling edge 1 us later.
+* records "rdc ..." are turned into figures by rdc.sweep. The logic tracks
+* for nine cycles, five more than the four of the architecture's table, so
+* state s of that table starts at 3 us + 2 us (s + 4) and the comparator
+* strobes on the falling edge 1 us later. A conversion takes 40 us.
 
 .control
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref) i(vdda)
@@ -71,7 +72,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
   alterparam rsen = $rs
   reset
-  let tstop = 1u + 30u * $conversions
+  let tstop = 1u + 40u * $conversions
   tran 10n $&tstop
   linearize
 
@@ -85,7 +86,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 
   let conversion = 1
   while conversion le $conversions
-    let base = 300 + 3000 * (conversion - 1)
+    let base = 1300 + 4000 * (conversion - 1)
 
     * CODE is valid from the start of state 14, read 1 us into it
     let read = base + 2700
@@ -118,7 +119,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   if $conversions gt 1
     meas tran done_second when v(done)=$&vth rise=2
     echo "rdc done $run 2 $&done_second"
-    meas tran idda avg i(vdda) from=3u to=33u
+    meas tran idda avg i(vdda) from=3u to=43u
     let idda_ua = -1e6 * idda
     echo "rdc current $run $&idda_ua"
   end

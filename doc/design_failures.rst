@@ -31,3 +31,15 @@ resistance from a list variable indexed by it.
 With delay=0 on the d_cosim instance ngspice reported impossible delays at
 every clock edge. The instance now uses the default delay of 1 ns, which is
 far below the 1 us between a clock edge and the next strobe.
+
+4 Residue taken at full scale
+=============================
+
+The first converter sweep at typical reported 0.14 LSB of systematic error
+after the endpoint fit, in steps at every code that changes bit 6. The
+measurement was at fault, not the converter. The unquantized code divided
+the bit-0 residue A - X by a full LSB, but the array reaches X attenuated
+by the parasitic capacitance of X (the preamp's input pair, the top-plate
+switch and the wire), about 14 % at typical. rdc.linearity now takes that
+gain from the residues of the bit-1 and bit-0 trials, which lie exactly one
+LSB apart, and the same run then reads 0.036 LSB.

@@ -33,14 +33,22 @@ def code_errors(rsens, codes, rref):
     return [code + 0.5 - ideal_code(rsen, rref) for rsen, code in zip(rsens, codes)]
 
 
-def unquantized_code(code, residue, vref):
+def unquantized_code(code, residue_bit1, residue_bit0, vref):
     """Code extended by the residue left after the bit-0 decision.
 
-    The bit-0 trial level is the final code with bit 0 set; the residue A - X
-    at that trial, in LSB of V_REF / 256, places the input inside the code.
+    code is the 8-bit result of the array. The residue A - X of a trial is
+    g (V - D LSB), where D is the trial level and g < 1 is the array's
+    attenuation by the parasitic capacitance of X. The bit-1 and bit-0
+    trials differ by one LSB, so their two residues give g, and the bit-0
+    residue then places the input inside the code.
     """
-    trial = (code & ~1) | 1
-    return trial + residue / (vref / 256.0)
+    lsb = vref / 256.0
+    trial_bit1 = (code & ~3) | 2
+    trial_bit0 = (code & ~1) | 1
+    gain = (residue_bit1 - residue_bit0) / ((trial_bit0 - trial_bit1) * lsb)
+    if not 0.5 < gain < 1.5:
+        raise ValueError(f"array gain {gain:.3f} from the last two residues is implausible")
+    return trial_bit0 + residue_bit0 / (gain * lsb)
 
 
 def dnl_from_transitions(transitions):

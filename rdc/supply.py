@@ -25,7 +25,8 @@ def figures(records):
         raise RecordError(f"no conversion at {missing} V")
 
     low, high = (by_supply[volts] for volts in SUPPLIES)
-    unquantized = [unquantized_code(entry["code"] & 0xFF, entry["residue"], entry["vref"])
+    unquantized = [unquantized_code(entry["code"] & 0xFF, entry["residue_bit1"],
+                                    entry["residue_bit0"], entry["vref"])
                    + 256 * (entry["code"] >> 8) for entry in (low, high)]
     tracks = [max(entry["track_a"], entry["track_x"]) for entry in (low, high)]
     return {

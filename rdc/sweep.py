@@ -38,7 +38,8 @@ def conversions(records):
         if sorted(entry["residues"]) != list(range(5, 14)):
             raise RecordError(f"run {key[0]} conversion {key[1]} lacks residues of states 5 to 13")
         entry["unquantized"] = 256 * (entry["code"] >> 8) + unquantized_code(
-            entry["code"] & 0xFF, entry["residues"][13][1], entry["vref"])
+            entry["code"] & 0xFF, entry["residues"][12][0], entry["residues"][13][0],
+            entry["vref"])
     return table
 
 

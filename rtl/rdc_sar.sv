@@ -4,8 +4,11 @@
 
 `timescale 1ns / 1ps
 
+// Nine track cycles let SEN (700 kOhm on 22 pF) recover the charge that the
+// parasitics of X and the bottom plates draw at each return to tracking, so
+// back-to-back conversions agree. A conversion then takes 20 cycles.
 module rdc_sar #(
-    parameter int TRACK_CYCLES = 4
+    parameter int TRACK_CYCLES = 9
 ) (
     input  logic       clk,
     input  logic       rst_n,

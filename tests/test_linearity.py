@@ -81,8 +81,24 @@ def test_code_error_sign_and_scale():
 def test_unquantized_code_adds_residue_in_lsb():
     vref = 0.4096
     lsb = vref / 256
-    assert unquantized_code(100, 0.25 * lsb, vref) == pytest.approx(101.25)
-    assert unquantized_code(101, -0.75 * lsb, vref) == pytest.approx(100.25)
+    gain = 0.8
+    # Input 101.25: trials 102 (bit 1) and 101 (bit 0)
+    assert unquantized_code(101, gain * (101.25 - 102) * lsb, gain * 0.25 * lsb,
+                            vref) == pytest.approx(101.25)
+    # Input 100.25: trials 102 and 101, code 100
+    assert unquantized_code(100, gain * (100.25 - 102) * lsb, gain * (100.25 - 101) * lsb,
+                            vref) == pytest.approx(100.25)
+    # Input 103.9: trials 102 and 103, code 103
+    assert unquantized_code(103, gain * 1.9 * lsb, gain * 0.9 * lsb,
+                            vref) == pytest.approx(103.9)
+
+
+def test_unquantized_code_rejects_a_broken_gain():
+    lsb = 0.4096 / 256
+    with pytest.raises(ValueError):
+        unquantized_code(101, 0.25 * lsb, 0.25 * lsb, 0.4096)
+    with pytest.raises(ValueError):
+        unquantized_code(101, -0.75 * lsb, 0.25 * lsb, -0.4096)
 
 
 # ------------------------------------------------------------------------------

@@ -23,7 +23,7 @@ def test_ideal_sweep_figures():
     assert values["code_error_lsb"] <= 0.5
     assert values["systematic_lsb"] == pytest.approx(0.0, abs=1e-5)
     assert values["fit_error_lsb"] == pytest.approx(0.81, abs=0.2)
-    assert values["cycles"] == pytest.approx(15.0)
+    assert values["cycles"] == pytest.approx(20.0)
     assert values["idda_ua"] == pytest.approx(14.2)
     assert values["repeat_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert values["strobe_residual_lsb"] == pytest.approx(0.0, abs=1e-9)
@@ -38,24 +38,44 @@ def test_sweep_main_fails_without_log(capsys):
 
 
 def test_fit_error_sees_a_bent_code(tmp_path):
-    text = (CASES / "ideal_sweep.log").read_text()
-    # 450 kOhm reads two codes high
+    # 450 kOhm reads two codes high: 266 in place of 264, whose bit-1 trial
+    # (266) now lies two LSB nearer the input and whose bit-0 trial (267)
+    # keeps its distance
+    lsb = 0.436 / 256
+    changed = []
+    for line in (CASES / "ideal_sweep.log").read_text().splitlines():
+        words = line.split()
+        if words == ["rdc", "code", "6", "1", "264"]:
+            line = "rdc code 6 1 266"
+        elif words[:5] == ["rdc", "residue", "6", "1", "12"]:
+            value = float(words[5]) + 2 * 0.86 * lsb
+            line = f"rdc residue 6 1 12 {value:.9e} {value:.9e}"
+        changed.append(line)
     log = tmp_path / "run.log"
-    log.write_text(text.replace("rdc code 6 1 264", "rdc code 6 1 266"))
+    log.write_text("\n".join(changed) + "\n")
     values, _ = sweep.figures(read_records(log))
     assert values["fit_error_lsb"] > 1.9
     assert values["code_error_lsb"] == pytest.approx(266.5 - 264.2202, abs=1e-3)
+    assert values["systematic_lsb"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_inconsistent_residues_fail(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "ideal_sweep.log").read_text()
+                   .replace("rdc code 6 1 264", "rdc code 6 1 266"))
+    with pytest.raises(ValueError, match="gain"):
+        sweep.figures(read_records(log))
 
 
 def test_fold_gap_sign(tmp_path):
     # The point above the fold reading 0.4 LSB low is a step that narrows code 256
-    text = (CASES / "ideal_sweep.log").read_text().splitlines()
+    shift = 0.4 * 0.86 * 0.436 / 256
     changed = []
-    for line in text:
+    for line in (CASES / "ideal_sweep.log").read_text().splitlines():
         words = line.split()
-        if words[:5] == ["rdc", "residue", "13", "1", "13"]:
-            value = float(words[5]) - 0.4 * 0.436 / 256
-            line = f"rdc residue 13 1 13 {value:.6e} {value:.6e}"
+        if words[:4] == ["rdc", "residue", "13", "1"] and words[4] in ("12", "13"):
+            value = float(words[5]) - shift
+            line = f"rdc residue 13 1 {words[4]} {value:.9e} {value:.9e}"
         changed.append(line)
     log = tmp_path / "run.log"
     log.write_text("\n".join(changed) + "\n")
@@ -104,10 +124,7 @@ def test_unknown_record_fails(tmp_path):
 def test_supply_change():
     values = supply.figures(read_records(CASES / "supply.log"))
     assert values["code_change_lsb"] == 1
-    lsb_low, lsb_high = 0.436 / 256, 0.437 / 256
-    low = 263 + 3.1e-4 / lsb_low
-    high = 265 - 4.0e-4 / lsb_high
-    assert values["shift_lsb"] == pytest.approx(high - low)
+    assert values["shift_lsb"] == pytest.approx(264.75 - 263.25, abs=1e-3)
 
 
 def test_supply_needs_both_ends(tmp_path):

@@ -2,8 +2,9 @@
 # make_sweep_log.py : records of an ideal converter for the sweep tests
 # ==============================================================================
 """Writes ideal_sweep.log, the records that benches/sweep.sp would print for a
-converter with exact gain, R_REF = 109 kOhm and V_REF = 0.436 V. Run it from
-this folder to remake the file."""
+converter with exact gain, R_REF = 109 kOhm, V_REF = 0.436 V, an array
+attenuated by its top-plate parasitic and 20 cycles a conversion. Run it
+from this folder to remake the file."""
 
 import math
 
@@ -15,13 +16,24 @@ FOLD = 4 * RREF
 POINTS += [FOLD * (1 - 1.5 / 256), FOLD * (1 + 1.5 / 256), 700e3]
 
 
+GAIN = 0.86
+
+
 def conversion(rsen):
+    """Code and the residue A - X of trial states 5 to 13 of a SAR whose
+    array is attenuated by GAIN."""
     exact = 256 * rsen / (4 * RREF)
     code = math.floor(exact)
-    lower = code & 0xFF
     remainder = exact - 256 * (code >> 8)
-    trial = (lower & ~1) | 1
-    return code, (remainder - trial) * LSB
+    residues = {5: GAIN * (exact - 256) * LSB}
+    decided = 0
+    for bit in range(7, -1, -1):
+        trial = decided | (1 << bit)
+        residues[13 - bit] = GAIN * (remainder - trial) * LSB
+        if remainder >= trial:
+            decided = trial
+    assert decided == code & 0xFF
+    return code, residues
 
 
 def main():
@@ -31,15 +43,15 @@ def main():
         sen = rsen * 1e-6
         lines.append(f"rdc run {run} rsen {rsen:.6g} conversions {conversions} "
                      f"vref {VREF} sen {sen:.6g} track_a 1e-07 track_x 2e-07")
-        code, residue = conversion(rsen)
+        code, residues = conversion(rsen)
         for number in range(1, conversions + 1):
             lines.append(f"rdc code {run} {number} {code}")
             for state in range(5, 14):
-                value = residue if state == 13 else 0.25 * LSB
+                value = residues[state]
                 lines.append(f"rdc residue {run} {number} {state} {value:.6e} {value:.6e}")
-        lines.append(f"rdc done {run} 1 2.9e-05")
+        lines.append(f"rdc done {run} 1 3.9e-05")
         if conversions == 2:
-            lines.append(f"rdc done {run} 2 5.9e-05")
+            lines.append(f"rdc done {run} 2 7.9e-05")
             lines.append(f"rdc current {run} 14.2")
     lines.append("rdc end")
     with open("ideal_sweep.log", "w") as log:
