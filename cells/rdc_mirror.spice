@@ -13,8 +13,8 @@
 xmain_in  input_drain  PTAIL  VDDA         VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ unit, shared with the preamp tail
 xcasc_in  PTAIL        IBIAS  input_drain  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ lower V_SG than the unit, adds to V_SD
 
-xbias1  PTAIL     bias_mid  VSSA  sky130_fd_pr__res_high_po_0p69  l=200   $ 0.2 V at 1 uA, value not critical
-xbias2  bias_mid  IBIAS     VSSA  sky130_fd_pr__res_high_po_0p69  l=200   $ 0.2 V at 1 uA, value not critical
+xbias1  PTAIL     bias_mid  VSSA  sky130_fd_pr__res_high_po_0p69  l=200   $ 95 kOhm, 0.1 V at 1 uA, value not critical
+xbias2  bias_mid  IBIAS     VSSA  sky130_fd_pr__res_high_po_0p69  l=200   $ 95 kOhm, 0.1 V at 1 uA, value not critical
 
 * ------------------------------------------------------------------------------
 * Sensor output, 1 uA
@@ -61,5 +61,18 @@ xdecap3  PTAIL  VDDA  PTAIL  PTAIL  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9 
 xdecap4  PTAIL  VDDA  PTAIL  PTAIL  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.82 pF
 xdecap5  PTAIL  VDDA  PTAIL  PTAIL  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.82 pF
 xdecap6  PTAIL  VDDA  PTAIL  PTAIL  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.82 pF
+
+* ------------------------------------------------------------------------------
+* IBIAS decoupling, 5 pF
+* ------------------------------------------------------------------------------
+* IBIAS is the gate of every cascode. Each step of REF couples into it
+* through the cascodes' overlap, and the resistors pass that on to PTAIL.
+* Inverted NMOS with the gate on VDDA keep their capacitance at 0.18 V.
+xdecap_bias1  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.85 pF
+xdecap_bias2  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xdecap_bias3  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xdecap_bias4  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xdecap_bias5  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xdecap_bias6  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
 
 .ends rdc_mirror

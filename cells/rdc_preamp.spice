@@ -8,15 +8,18 @@
 * Tail, 8 x 1 uA
 * ------------------------------------------------------------------------------
 * No cascode, so that the tail keeps 0.2 V of V_SD with both inputs at
-* 0.52 V at ss, 1.62 V and 0 C.
-xtail1  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror unit
-xtail2  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xtail3  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xtail4  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xtail5  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xtail6  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xtail7  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xtail8  common  PTAIL  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* 0.52 V at ss, 1.62 V and 0 C. The tail gates sit on their own node behind
+* 0.87 MOhm, so the charge that the common source's swing at the fold
+* couples through them leaks into PTAIL over 3 us instead of moving PTAIL,
+* and with it the 4 uA of REF, during the trial that follows.
+xtail1  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror unit
+xtail2  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xtail3  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xtail4  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xtail5  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xtail6  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xtail7  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xtail8  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -63,5 +66,28 @@ xloadp3  OUTP  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0
 xloadn3  OUTN  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xloadp4  OUTP  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xloadn4  OUTN  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ------------------------------------------------------------------------------
+* Tail bias filter
+* ------------------------------------------------------------------------------
+* 0.87 MOhm and 3.4 pF (decaps and tail gates), 3 us. No DC current flows.
+xiso1  PTAIL  iso1       VSSA  sky130_fd_pr__res_high_po_0p35  l=175  $ 175 kOhm a segment
+xiso2  iso1   iso2       VSSA  sky130_fd_pr__res_high_po_0p35  l=175
+xiso3  iso2   iso3       VSSA  sky130_fd_pr__res_high_po_0p35  l=175
+xiso4  iso3   iso4       VSSA  sky130_fd_pr__res_high_po_0p35  l=175
+xiso5  iso4   tail_gate  VSSA  sky130_fd_pr__res_high_po_0p35  l=175
+xdecap_tail1  tail_gate  VDDA  tail_gate  tail_gate  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.82 pF in accumulation
+xdecap_tail2  tail_gate  VDDA  tail_gate  tail_gate  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xdecap_tail3  tail_gate  VDDA  tail_gate  tail_gate  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+
+* ------------------------------------------------------------------------------
+* Output clamp
+* ------------------------------------------------------------------------------
+* Two diodes hold the differential output within about 0.8 V. Unclamped, a
+* large residue drove one output to 1.4 V, the pair and the tail into
+* triode, and the common source through 0.4 V at the fold. The clamps are
+* off near balance, where the decisions are made.
+xclamp_p  OUTP  OUTP  OUTN  VSSA  sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ sinks the full 8 uA
+xclamp_n  OUTN  OUTN  OUTP  VSSA  sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends rdc_preamp

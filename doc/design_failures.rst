@@ -43,3 +43,65 @@ by the parasitic capacitance of X (the preamp's input pair, the top-plate
 switch and the wire), about 14 % at typical. rdc.linearity now takes that
 gain from the residues of the bit-1 and bit-0 trials, which lie exactly one
 LSB apart, and the same run then reads 0.036 LSB.
+
+5 Second conversion off by one LSB
+==================================
+
+With the four track cycles of the architecture's sequence, the first sweep
+at typical read the second of two back-to-back conversions at 700 kOhm
+1.11 LSB away from the first. When tracking starts again, A, X and the
+bottom plates return to SEN from wherever the conversion left them, and
+their parasitic capacitance (the preamp's input pair, the switches, the
+bottom plates and the wires) takes its charge from the 20 pF across the
+sensor. SEN then recovers with the sensor's own time constant, 15.4 us at
+700 kOhm, and 8 us of tracking is not enough. The logic now tracks for nine
+cycles (18 us), which keeps the conversion at the 20 cycles that the
+specification allows; the same deck then reads 0.33 LSB.
+
+6 REF still moving at the bit-7 strobe
+======================================
+
+The first whole run read the residue A - X at the bit-7 strobe 0.51 LSB
+away from its value at the end of the cycle at ss_cold, worst at 700 kOhm,
+and 0.19 LSB of unquantized error after the fit there. REF itself settles
+in about 100 ns after the step that the bit-7 plate couples into it, but it
+then sat 3 mV high and fell with a time constant near 1 us. The cause was
+PTAIL, which sets both the 1 uA and the 4 uA. With the inputs at SEN and
+REF at the MSB trial, the unclamped preamp drove one output to 1.4 V and
+its pair and tail into triode; at the fold the common source fell by 0.4 V
+and coupled through the tail gates into PTAIL, so the 4 uA of REF ran high
+for a microsecond while SEN, behind 20 pF, hardly moved. Three changes
+together hold PTAIL within 0.03 mV at that step in the same case: a clamp
+across the preamp outputs, the tail gates behind 0.87 MOhm with their own
+3.4 pF (about 3 us), and 5 pF on IBIAS, the cascode gates. A single conversion at
+700 kOhm, ss_cold, then read 0.013 LSB at the bit-7 strobe.
+
+7 Sampling on the clock edge
+============================
+
+The supply bench read the unquantized code at 450 kOhm 0.77 LSB higher at
+1.98 V than at 1.62 V, and the sweep showed an offset of 0.7 to 1.4 LSB and
+a gain error that grew with R_SEN. Within 2 ns of the rising clock edge
+that starts the hold cycle, the logic lines and the latch's reset kicked A
+by 16 mV and B by the same, and B and the plates left REF and SEN in that
+moment, at values that had not settled and that scale with the supply. The
+fall of TRK now reaches the sampling switches about 250 ns after the edge,
+through an RC delay in rdc_cdac, and B leaves REF on that delayed fall
+rather than on HOLD alone. A single conversion at 450 kOhm at typical then
+moved by 0.14 LSB between the two supplies.
+
+8 Plates on VSSA just before tracking
+=====================================
+
+With the delayed fall of TRK of section 7, the second of two back-to-back
+conversions at 700 kOhm read 1.46 to 1.59 LSB away from the first, where it
+had read 0.32 to 0.45 LSB before. A transient of that one point at typical
+showed SEN falling 7.5 mV when tracking started, against 1.2 mV before. The
+delay chain also slowed the rise of the delayed TRK by about 4 ns, and in
+those 4 ns the logic had already cleared DAC: the plates of an upper-half
+code, which the last cycle puts on REF, went to VSSA and pulled X to 40 mV,
+so SEN had to charge X and every bottom plate from 0 V instead of from
+V_REF. The plate drivers' convert signal now also falls at once on the
+undelayed TRK, so the plates let go of REF and wait for SEN. The same deck
+then showed SEN falling 0.9 mV, and the sweep bench, run at each corner on
+its own, read repeat_lsb 0.34 at tt, 0.44 at ss_cold and 0.39 at ff_hot.

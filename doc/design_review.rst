@@ -2,8 +2,8 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who worked concrete
-cases through it: headroom, range and sequencing at the worst corner, the
+The architecture was reviewed before design by working concrete cases
+through it: headroom, range and sequencing at the worst corner, the
 budgets, and the CPU time of the longest run. A second review of the plan
 and the specification added cases S1 and S2. Each finding that held is
 listed below with its fix and the run that covers it. Severity is serious
@@ -58,8 +58,9 @@ The table gives the failing case, the fix and the covering test.
    * - R6
      - The MSB trial on the sampling edge injects a supply-dependent error.
      - serious
-     - A hold cycle in which B and the bottom plates leave first, so the
-       conversion takes 15 cycles.
+     - A hold cycle in which B and the bottom plates leave first. With the
+       nine track cycles that the logic now uses (Design failures, section 5), a
+       conversion takes 20 cycles.
      - row supply_change, sweep figure repeat_lsb
    * - R7
      - SEN does not settle in four track cycles after a step of R_SEN.

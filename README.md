@@ -3,7 +3,7 @@
 ocaskin-rdc is a 9-bit ratiometric resistance-to-digital converter for a
 wearable electrodermal-activity patch on SKY130. It reads a skin-electrode
 resistance R_SEN from 200 to 700 kOhm as code = 256 R_SEN / (4 R_REF), with
-R_REF = 109 kOhm of res_high_po at 25 C, from a 500 kHz clock in 15 cycles.
+R_REF = 109 kOhm of res_high_po at 25 C, from a 500 kHz clock in 20 cycles.
 
 The converter is a level-shifting folded SAR. A wide-swing cascoded PMOS
 mirror, fed from the IBIAS pin, drives 1 uA through the sensor and 4 uA
