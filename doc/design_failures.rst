@@ -105,3 +105,21 @@ V_REF. The plate drivers' convert signal now also falls at once on the
 undelayed TRK, so the plates let go of REF and wait for SEN. The same deck
 then showed SEN falling 0.9 mV, and the sweep bench, run at each corner on
 its own, read repeat_lsb 0.34 at tt, 0.44 at ss_cold and 0.39 at ff_hot.
+
+9 Residue still moving at the bit-7 strobe at ff_hot (open)
+===========================================================
+
+The sweep bench at ff_hot reads the residue A - X at the bit-7 strobe
+0.124 LSB away from its value at the end of the cycle, in the run just below
+the fold (381.7 kOhm), where the bit-7 trial leaves 0.16 V of residue; the
+row allows 0.1 LSB. Three attempts are recorded: the first whole run read
+0.158 LSB at tt and 0.51 LSB at ss_cold; the clamp, tail filter and IBIAS
+decap of section 6 brought the worst corner to 0.098 LSB at ff_hot; after
+the delayed sampling edge of section 7 the same corner reads 0.124 LSB. A
+transient of that run at ff_hot shows the cause: with X 0.16 V below A, the
+preamp's X-side device carries most of the tail current in triode, the
+clamped outputs settle slowly, and the common source still rises 5 mV
+between 0.4 us and 2 us after the step. The gate of the conducting device
+carries about a tenth of that into X, 0.18 mV, which is 0.1 % of the
+residue. The movement scales with the residue, so a decision near its
+threshold does not see it, but the row judges every trial and stays unmet.
