@@ -112,7 +112,11 @@ while stop_index le decisions
   stop when time = $&stop_time
   let stop_index = stop_index + 1
 end
-let end_time = 2u*decisions + 100n
+* ngspice can pass over a stop (seen once in 90 runs, at 49.98 us), which
+* moves every later input one cycle on; the end leaves two cycles for that,
+* and the decision-time measures below start from the time each input is
+* applied rather than from the count of stops.
+let end_time = 2u*decisions + 4u + 100n
 
 * ------------------------------------------------------------------------------
 * Offset searches
@@ -209,17 +213,19 @@ let overdrive = vector(3)
 let overdrive[0] = -lsb
 let overdrive[1] = lsb
 let overdrive[2] = -lsb
+let applied = vector(3)
 let index = 0
 while index lt 3
   let input_a = cm_run + (offset_mv/1000 + overdrive[index])/2
   let input_x = cm_run - (offset_mv/1000 + overdrive[index])/2
+  let applied[index] = time[length(time) - 1]
   alter vinp dc = $&input_a
   alter vinn dc = $&input_x
   resume
   let index = index + 1
 end
-let rise_edge = 2u*(decision + 1) + 1u - 10n
-let fall_edge = rise_edge + 2u
+let rise_edge = applied[1]
+let fall_edge = applied[2]
 let comp_high = 0.9*vdd_run
 let comp_low  = 0.1*vdd_run
 meas tran clk_rise_edge when v(CLK)=$&threshold fall=1 td=$&rise_edge > /dev/null

@@ -123,3 +123,16 @@ between 0.4 us and 2 us after the step. The gate of the conducting device
 carries about a tenth of that into X, 0.18 mV, which is 0.1 % of the
 residue. The movement scales with the residue, so a decision near its
 threshold does not see it, but the row judges every trial and stays unmet.
+
+10 Comparator bench lost its decision time in two samples
+=========================================================
+
+The whole run gave no decision time in 2 of 90 mismatch runs of the
+comparator bench (tt sample 18, and cm 0.5 sample 12), so their offset and
+offset-shift rows had no value. The offsets themselves were read: ngspice
+had passed over one of the 72 stops (at 49.98 us in sample 18), every later
+input came one cycle later, the last input of the decision-time check fell
+after the end of the transient, and the measure that timed it started from
+the count of stops. The deck now ends two cycles later and times each
+decision from the moment its input is applied; the comparator bench then
+gave all three figures in all 90 runs.
