@@ -37,7 +37,37 @@ is from the schematic (transistors with junction areas and estimated wire
 loads, the SAR logic in d_cosim); nothing is drawn or extracted yet, and the
 real-number model is not built yet.
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit
+ae1133f on 2026-12-23, which ran `signoff run signoff/rdc.toml` whole (last
+line SIGNOFF OPEN; its report is build/signoff/rdc/report.json).
+
+| Row | Limit | Worst, at | Over the corners | Status |
+|---|---|---|---|---|
+| fit_error | at most 1 LSB | 0.8 LSB, ss_cold | 0.6 to 0.8 | met |
+| code_error_tt | at most 3 LSB | 0.72 LSB, tt | tt only | met |
+| conversion_cycles | at most 20 | 20, every corner | 20 | met |
+| supply_current | at most 25 uA | 15.05 uA, tt | tt only | met |
+| supply_change | at most 1 LSB | 0 LSB | 0 at every corner | met |
+| mirror_compliance | at most 0.1 % | 0.0152 %, ff_hot | 0.0081 to 0.0152 | met |
+| comparator_offset | sigma at most 2 mV | 1.31 mV, tt, cm 0.02 V, 30 samples | 1.30 at cm 0.5 V | met |
+| noise | at most 0.47 mV | 0.265 mV, ss_cold at 70 C | ss_cold only | met |
+| systematic | at most 0.1 LSB | 0.060 LSB, ss_cold | 0.010 to 0.060 | met |
+| repeat | at most 0.5 LSB | 0.44 LSB, ss_cold | 0.34 to 0.44 | met |
+| strobe_residual | at most 0.1 LSB | 0.124 LSB, ff_hot | 0.035 to 0.124 | unmet, pending |
+| fold_gap | within 0.2 LSB | -0.0046 LSB, ff_hot | -0.0013 to -0.0046 | met |
+| fold_step | at most 0.2 LSB | 0.0060 LSB, ff_hot | 0.0035 to 0.0060 | met |
+| op_track, op_track_supply | at most 0.1 mV | 3.3e-6 mV, ss_cold | | met |
+| tail_headroom | at least 0.15 V | 0.218 V, ss_cold | 0.218 to 0.777 | met |
+| comparator_sign | 1 | 1 at every corner | | met |
+| offset_shift | at most 0.15 mV | 0.016 mV, tt, 30 samples | | met |
+| dnl_fold, missing_codes, model_agreement, model_fit_slow | | not built | | pending |
+| logic_failures, logic_reset_unknowns, flow rows | | not built | | pending |
+
+Rows systematic to offset_shift are the project's own (signoff/rdc.toml);
+the others are the specification's. The sweep converted its 15 points in
+about 1450 s at each corner in that run, with the three corners and the
+other benches side by side on 8 cores: one conversion, 41 us of transient,
+takes about 97 s of one core at schematic level.
 
 ## 2 Views
 
@@ -98,5 +128,7 @@ of each configuration.
 
 The capacitor array is not drawn, so no figure is extracted. The
 real-number model, its fold and agreement rows, the logic's own bench,
-reset test and flow, and the planted faults are not built. Each stands in
+reset test and flow, the datasheet, the corner crossings and the planted
+faults are not built. The project's row strobe_residual is unmet at ff_hot
+(0.124 LSB against 0.1; Design failures, section 9). Each stands in
 `signoff/pending` with its reason.
