@@ -112,8 +112,8 @@ while stop_index le decisions
   stop when time = $&stop_time
   let stop_index = stop_index + 1
 end
-* ngspice can pass over a stop (seen once in 90 runs, at 49.98 us), which
-* moves every later input one cycle on; the end leaves two cycles for that,
+* ngspice can pass over a stop (it passed over the one at 49.98 us in one
+* mismatch sample), which moves every later input one cycle on; the end leaves two cycles for that,
 * and the decision-time measures below start from the time each input is
 * applied rather than from the count of stops.
 let end_time = 2u*decisions + 4u + 100n

@@ -67,7 +67,8 @@ xdecap6  PTAIL  VDDA  PTAIL  PTAIL  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9 
 * ------------------------------------------------------------------------------
 * IBIAS is the gate of every cascode. Each step of REF couples into it
 * through the cascodes' overlap, and the resistors pass that on to PTAIL.
-* Inverted NMOS with the gate on VDDA keep their capacitance at 0.18 V.
+* NMOS with the gate on VDDA and the channel on IBIAS stay inverted, and
+* keep their full gate capacitance, while IBIAS is a threshold below VDDA.
 xdecap_bias1  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.85 pF
 xdecap_bias2  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
 xdecap_bias3  IBIAS  VDDA  IBIAS  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58

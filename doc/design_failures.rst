@@ -73,8 +73,8 @@ and coupled through the tail gates into PTAIL, so the 4 uA of REF ran high
 for a microsecond while SEN, behind 20 pF, hardly moved. Three changes
 together hold PTAIL within 0.03 mV at that step in the same case: a clamp
 across the preamp outputs, the tail gates behind 0.87 MOhm with their own
-3.4 pF (about 3 us), and 5 pF on IBIAS, the cascode gates. A single conversion at
-700 kOhm, ss_cold, then read 0.013 LSB at the bit-7 strobe.
+3.4 pF (about 3 us), and 5 pF on IBIAS, the cascode gates. A single
+conversion at 700 kOhm, ss_cold, then read 0.013 LSB at the bit-7 strobe.
 
 7 Sampling on the clock edge
 ============================
@@ -129,8 +129,9 @@ threshold does not see it, but the row judges every trial and stays unmet.
 
 The whole run gave no decision time in 2 of 90 mismatch runs of the
 comparator bench (tt sample 18, and cm 0.5 sample 12), so their offset and
-offset-shift rows had no value. The offsets themselves were read: ngspice
-had passed over one of the 72 stops (at 49.98 us in sample 18), every later
+offset-shift rows had no value. The offsets themselves were read. In
+sample 18, whose stops were counted, ngspice had passed over one of the 72
+stops (at 49.98 us), every later
 input came one cycle later, the last input of the decision-time check fell
 after the end of the transient, and the measure that timed it started from
 the count of stops. The deck now ends two cycles later and times each
