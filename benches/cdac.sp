@@ -7,15 +7,16 @@ rdc_cdac sampling, fold and settling testbench
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* R_SEN is set to 4 R_REF (436 kOhm) so that V_SEN equals V_REF. The fold step
-* is then read at balance, where the voltage dependence of the comparator's
-* gate capacitance cannot pose as a step. The trial code dbal balances the
-* residue after the fold, and is 0 here and 155 in the 700 kOhm run.
+* The first run sets R_SEN to 4 R_REF as found at the operating point of the
+* corner (rfold), so that V_SEN equals V_REF. The fold step is then read at
+* balance, where the voltage dependence of the comparator's gate capacitance
+* cannot pose as a step. The trial code dbal balances the residue after the
+* fold, and is 0 there and near 155 in the 700 kOhm run.
 
-.param rref   = 109k
-.param rsen   = {4*rref}
-.param fbal   = {min(1, floor(rsen/(4*rref) + 1e-6))}
-.param dbal   = {max(0, min(255, floor(256*(rsen/(4*rref) - fbal) + 0.5)))}
+.param rfold  = 436k
+.param rsen   = 436k
+.param fbal   = {min(1, floor(rsen/rfold + 1e-6))}
+.param dbal   = {max(0, min(255, floor(256*(rsen/rfold - fbal) + 0.5)))}
 .param vh     = {vddd}
 .param b7     = {floor(dbal/128) - 2*floor(dbal/256)}
 .param b6     = {floor(dbal/64)  - 2*floor(dbal/128)}
@@ -26,6 +27,9 @@ rdc_cdac sampling, fold and settling testbench
 .param b1     = {floor(dbal/2)   - 2*floor(dbal/4)}
 .param b0     = {dbal            - 2*floor(dbal/2)}
 
+.param    clock_hold      = 0
+.csparam  clock_threshold = {vddd/2}
+
 * ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
@@ -35,36 +39,60 @@ rdc_cdac sampling, fold and settling testbench
 .options method=gear
 
 * ------------------------------------------------------------------------------
-* Supplies and sensor
+* Supplies and bias
 * ------------------------------------------------------------------------------
-* The bench currents come from their own rail so that vdda carries the cell's
-* current alone.
+* The mirror, the preamp and the latch have their own rail, so that vdda
+* carries the current of the array and its drivers alone.
 
 vdda      vdda      0         {vdd}
-vbias     vbias     0         {vdd}
-isen      vbias     sen       dc 1u
+vload     vdd_load  0         {vdd}
+
+ibias     ibias     0         dc 1u
+rbias     ibias     0         1g
+cbias     ibias     0         1p
+
+* ------------------------------------------------------------------------------
+* Sensor, mirror and reference
+* ------------------------------------------------------------------------------
+
 rsen      sen       0         {rsen}
 csen      sen       0         20p
-iref      vbias     ref       dc 4u
 
-* Stand-in for rdc_rref until that cell is complete
-rref      ref       0         {rref}
+xmirror   vdd_load  0  ibias  sen  ref  ptail  rdc_mirror
+xrref     ref       0  rdc_rref
 
 * ------------------------------------------------------------------------------
-* Comparator input load
+* Comparator
 * ------------------------------------------------------------------------------
-* One preamp input device on each of A and X approximates the preamp's input
-* capacitance, including its change with gate voltage.
+* High for reset, low to evaluate, falling 1 us after each control edge.
+* clock_hold = 1 holds it high, so that the latch never decides.
 
-vpre_src  pre_src   0         1.3
-vpre_drn  pre_drn   0         0.5
-xload_a   pre_drn   a         pre_src   pre_src   sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_x   pre_drn   x         pre_src   pre_src   sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+vclk      clk_src   0         pulse({vddd} {vddd*clock_hold} 1u 100p 100p {1u - 100p} 2u)
+rclk      clk_src   clk       100
+
+xpreamp   vdd_load  0  ptail  a  x  outp  outn  rdc_preamp
+xlatch    vdd_load  0  clk    outp  outn  comp  rdc_latch
+
+* kit buffer input and wire
+ccomp     comp      0         7f
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Same as in the analog core
+
+cwa       a         0         20f
+cwx       x         0         20f
+cwref     ref       0         60f
+cwsen     sen       0         60f
+cwtail    ptail     0         20f
+cwoutp    outp      0         5f
+cwoutn    outn      0         5f
 
 * ------------------------------------------------------------------------------
 * Control sequence
 * ------------------------------------------------------------------------------
-* Edges every 2 us with the strobe 1 us later. Cycles: 0 to 3 track, 4 hold,
+* Edges every 2 us, with CLK falling 1 us later. Cycles: 0 to 3 track, 4 hold,
 * 5 MSB trial (FF and dummy), 6 fold with 00, 7 fold with 80, 8 fold with
 * dbal, 9 no fold with 00, 10 with 80, 11 with 40.
 
@@ -98,7 +126,15 @@ rdum      dum_in    dum       1k
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdut vdda 0 sen ref a x trk hold fold dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 dum rdc_cdac
+xdrive vdda 0 trk hold fold dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 dum
++ top_on top_off b_ref_on b_ref_off b_vss_on sen_on
++ ref_on7 ref_on6 ref_on5 ref_on4 ref_on3 ref_on2 ref_on1 ref_on0 ref_on_dum
++ vss_on7 vss_on6 vss_on5 vss_on4 vss_on3 vss_on2 vss_on1 vss_on0 vss_on_dum
++ rdc_cdac_drive
+xdut vdda 0 sen ref a x top_on top_off b_ref_on b_ref_off b_vss_on sen_on
++ ref_on7 ref_on6 ref_on5 ref_on4 ref_on3 ref_on2 ref_on1 ref_on0 ref_on_dum
++ vss_on7 vss_on6 vss_on5 vss_on4 vss_on3 vss_on2 vss_on1 vss_on0 vss_on_dum
++ rdc_cdac
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -107,64 +143,107 @@ xdut vdda 0 sen ref a x trk hold fold dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 du
 vcode     code      0         {fbal + dbal/256}
 
 .control
-save v(a) v(x) v(sen) v(ref) v(code) i(vdda)
+save v(a) v(x) v(sen) v(ref) v(code) i(vdda) v(xlatch.clock)
 
-* cycle k starts at sample 200 k; strobe at +100, end of cycle at +199
+* 4 R_REF at this corner, from the operating point at 436 kOhm
+op
+let rfold = 436k * v(ref) / v(sen)
+set rbalance = "$&rfold"
+let rfold_kohm = rfold/1k
+echo "rfold_kohm = $&rfold_kohm"
+destroy all
+
+* Cycle k starts at sample 200 k and CLK falls at +100. The latch strobes when
+* its own clock falls, a set delay later, which is taken at the MSB trial and
+* held for every later trial. The residue is read 10 ns before the strobe.
+* Its settled value is read 10 ns before the next edge in a second transient
+* whose latch never decides, because the latch's kick at a late strobe has
+* not died out by the next edge.
 let run = 0
 while run lt 2
-  if run gt 0
+  alterparam rfold = $rbalance
+  alterparam clock_hold = 0
+  if run eq 0
+    alterparam rsen = $rbalance
+  else
     alterparam rsen = 700k
-    reset
   end
+  reset
 
   op
   let error_a = abs(v(a) - v(sen))
   let error_x = abs(v(x) - v(sen))
   let track_error = 1000*((error_a gt error_x)*error_a + (error_a le error_x)*error_x)
+  let ref_dc = v(ref)
+  set ref_dc = "$&ref_dc"
   if run eq 0
     echo "track_error_mv = $&track_error"
   else
     echo "track_error_700k_mv = $&track_error"
   end
 
+  * settled residues, latch held in reset
+  alterparam clock_hold = 1
+  reset
   tran 10n 24u
-  linearize v(a) v(x) v(sen) v(ref) v(code) i(vdda)
+  linearize v(a) v(x)
+  set settled_plot = $curplot
+
+  alterparam clock_hold = 0
+  reset
+  tran 10n 24u
+  linearize v(a) v(x) v(sen) v(ref) v(code) i(vdda) v(xlatch.clock)
+  meas tran strobe_time when v(xlatch.clock)=$&clock_threshold fall=1 td=10.5u
+  let delay = floor((strobe_time - 11u)/10n + 1e-6)
+  let strobe_1 = 1099 + delay
   let code = v(code)[0]
   let residue = v(a) - v(x)
+  let settled = {$settled_plot}.v(a) - {$settled_plot}.v(x)
   let vsen = v(sen)[799]
   let vref = v(ref)[799]
   let lsb = vref/256
 
   * array gain onto X, from the end of the hold and of the MSB trial
-  let gain = (v(x)[1199] - v(x)[999])/vref
+  let gain = ({$settled_plot}.v(x)[1199] - {$settled_plot}.v(x)[999])/vref
 
   * MSB trial against the fold with 00
-  let fold_step = (residue[1100] - residue[1300])/lsb
+  let fold_step = (residue[strobe_1] - residue[strobe_1 + 200])/lsb
 
   * sampling error, from the trial nearest balance
-  let injection = 1000*(residue[1700] - (vsen - vref*code)*gain)
+  let injection = 1000*(residue[strobe_1 + 600] - (vsen - vref*code)*gain)
 
   let settle = 0
-  foreach strobe 1100 1300 1500 1700 2100 2300
-    let error = abs(residue[$strobe] - residue[$strobe + 99])/lsb
+  let ref_error = 0
+  foreach cycle 5 6 7 8 10 11
+    let strobe = strobe_1 + 200*($cycle - 5)
+    let error = abs(residue[strobe] - settled[200*$cycle + 199])/lsb
     if error gt settle
       let settle = error
+    end
+    let error = abs(v(ref)[strobe] - $ref_dc)/lsb
+    if error gt ref_error
+      let ref_error = error
     end
   end
 
   let current = -1e6*mean(i(vdda)[800,2399])
 
   if run eq 0
+    let strobe_ns = 1000 + 10*delay
+    echo "strobe_ns = $&strobe_ns"
     echo "fold_step_lsb = $&fold_step"
     let fold_step_abs = abs(fold_step)
     echo "fold_step_abs_lsb = $&fold_step_abs"
     echo "injection_mv = $&injection"
     echo "settle_lsb = $&settle"
+    echo "ref_error_lsb = $&ref_error"
     echo "supply_current_ua = $&current"
   else
     echo "injection_700k_mv = $&injection"
     echo "settle_700k_lsb = $&settle"
+    echo "ref_error_700k_lsb = $&ref_error"
   end
+  destroy all
   let run = run + 1
 end
 rusage totaltime

@@ -83,6 +83,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let sen0 = v(sen)[0]
   echo "rdc run $run rsen $rs conversions $conversions vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x"
   let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
+  let reference = v(xtop.xcore.ref)
 
   let conversion = 1
   while conversion le $conversions
@@ -101,7 +102,8 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     end
     echo "rdc code $run $&conversion $&code"
 
-    * Residue 10 ns before the strobe and 10 ns before the next edge
+    * Residue 10 ns before the strobe and 10 ns before the next edge, REF
+    * at the strobe
     let state = 5
     while state le 13
       let strobe = base + 200 * (state - 1) + 100 - 1
@@ -109,6 +111,8 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
       let at_strobe = residue[strobe]
       let settled = residue[settle]
       echo "rdc residue $run $&conversion $&state $&at_strobe $&settled"
+      let ref_strobe = reference[strobe]
+      echo "rdc reference $run $&conversion $&state $&ref_strobe"
       let state = state + 1
     end
     let conversion = conversion + 1

@@ -16,8 +16,15 @@ xrref    REF VSSA                      rdc_rref
 * Sampling capacitor and array
 * ------------------------------------------------------------------------------
 
-xcdac    VDDA VSSA SEN REF A X TRK HOLD FOLD
-+        DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DUM  rdc_cdac
+xdrive   VDDA VSSA TRK HOLD FOLD DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DUM
++        top_on top_off b_ref_on b_ref_off b_vss_on sen_on
++        ref_on7 ref_on6 ref_on5 ref_on4 ref_on3 ref_on2 ref_on1 ref_on0 ref_on_dum
++        vss_on7 vss_on6 vss_on5 vss_on4 vss_on3 vss_on2 vss_on1 vss_on0 vss_on_dum
++        rdc_cdac_drive
+xcdac    VDDA VSSA SEN REF A X top_on top_off b_ref_on b_ref_off b_vss_on sen_on
++        ref_on7 ref_on6 ref_on5 ref_on4 ref_on3 ref_on2 ref_on1 ref_on0 ref_on_dum
++        vss_on7 vss_on6 vss_on5 vss_on4 vss_on3 vss_on2 vss_on1 vss_on0 vss_on_dum
++        rdc_cdac
 
 * ------------------------------------------------------------------------------
 * Comparator

@@ -8,10 +8,10 @@
 * Tail, 8 x 1 uA
 * ------------------------------------------------------------------------------
 * No cascode, so that the tail keeps 0.2 V of V_SD with both inputs at
-* 0.52 V at ss, 1.62 V and 0 C. The tail gates sit on their own node behind
-* 0.87 MOhm, so the charge that the common source's swing at the fold
-* couples through them leaks into PTAIL over 3 us instead of moving PTAIL,
-* and with it the 4 uA of REF, during the trial that follows.
+* 0.52 V at ss, 1.62 V and 0 C. While tracking at 700 kOhm the tail is in
+* triode, and the common source swings by 0.46 V at the hold step, so the
+* tail gates have their own diode below and never share PTAIL, which also
+* sets the 4 uA of REF.
 xtail1  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror unit
 xtail2  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xtail3  common  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -68,14 +68,15 @@ xloadp4  OUTP  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0
 xloadn4  OUTN  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ------------------------------------------------------------------------------
-* Tail bias filter
+* Tail bias
 * ------------------------------------------------------------------------------
-* 0.87 MOhm and 3.4 pF (decaps and tail gates), 3 us. No DC current flows.
-xiso1  PTAIL  iso1       VSSA  sky130_fd_pr__res_high_po_0p35  l=175  $ 175 kOhm a segment
-xiso2  iso1   iso2       VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xiso3  iso2   iso3       VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xiso4  iso3   iso4       VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xiso5  iso4   tail_gate  VSSA  sky130_fd_pr__res_high_po_0p35  l=175
+* A tenth mirror unit sends 1 uA down an NMOS mirror into a diode of its
+* own. What the common source couples into tail_gate ends in that diode
+* and reaches PTAIL only through two drain overlaps.
+xtail_copy    tail_sink  PTAIL      VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror unit, 1 uA
+xsink_diode   tail_sink  tail_sink  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ long, 1:1 match not critical
+xsink_out     tail_gate  tail_sink  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail_diode   tail_gate  tail_gate  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ tail unit, sets 8 x 1 uA
 xdecap_tail1  tail_gate  VDDA  tail_gate  tail_gate  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.82 pF in accumulation
 xdecap_tail2  tail_gate  VDDA  tail_gate  tail_gate  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
 xdecap_tail3  tail_gate  VDDA  tail_gate  tail_gate  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58

@@ -16,6 +16,8 @@ LAYOUTS = {
     "code":    (("run", int), ("conversion", int), ("code", int)),
     "residue": (("run", int), ("conversion", int), ("state", int),
                 ("strobe", float), ("settled", float)),
+    "reference": (("run", int), ("conversion", int), ("state", int),
+                  ("volts", float)),
     "done":    (("run", int), ("conversion", int), ("time", float)),
     "current": (("run", int), ("microamps", float)),
     "supply":  (("volts", float), ("code", int), ("residue_bit1", float),

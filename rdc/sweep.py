@@ -28,15 +28,23 @@ def conversions(records):
             raise RecordError(f"code of run {key[0]} conversion {key[1]} given twice")
         if record["run"] not in runs:
             raise RecordError(f"code of run {record['run']} has no run record")
-        table[key] = dict(runs[record["run"]], code=record["code"], residues={})
+        table[key] = dict(runs[record["run"]], code=record["code"], residues={},
+                          references={})
     for record in records["residue"]:
         key = (record["run"], record["conversion"])
         if key not in table:
             raise RecordError(f"residue of run {key[0]} conversion {key[1]} has no code")
         table[key]["residues"][record["state"]] = (record["strobe"], record["settled"])
+    for record in records["reference"]:
+        key = (record["run"], record["conversion"])
+        if key not in table:
+            raise RecordError(f"REF of run {key[0]} conversion {key[1]} has no code")
+        table[key]["references"][record["state"]] = record["volts"]
     for key, entry in table.items():
         if sorted(entry["residues"]) != list(range(5, 14)):
             raise RecordError(f"run {key[0]} conversion {key[1]} lacks residues of states 5 to 13")
+        if sorted(entry["references"]) != list(range(5, 14)):
+            raise RecordError(f"run {key[0]} conversion {key[1]} lacks REF of states 5 to 13")
         entry["unquantized"] = 256 * (entry["code"] >> 8) + unquantized_code(
             entry["code"] & 0xFF, entry["residues"][12][0], entry["residues"][13][0],
             entry["vref"])
@@ -63,10 +71,13 @@ def figures(records):
     raw = code_errors(rsens, codes, RREF_NOMINAL)
 
     residuals = []
+    reference_errors = []
     for entry in table.values():
         lsb = entry["vref"] / 256.0
         residuals += [abs(strobe - settled) / lsb
                       for strobe, settled in entry["residues"].values()]
+        reference_errors += [abs(volts - entry["vref"]) / lsb
+                             for volts in entry["references"].values()]
 
     done = {(record["run"], record["conversion"]): record["time"] for record in records["done"]}
     if (REPEAT_RUN, 1) not in done or (REPEAT_RUN, 2) not in done:
@@ -87,6 +98,7 @@ def figures(records):
         "repeat_lsb":          abs(table[(REPEAT_RUN, 2)]["unquantized"]
                                    - table[(REPEAT_RUN, 1)]["unquantized"]),
         "strobe_residual_lsb": max(residuals),
+        "ref_error_lsb":       max(reference_errors),
         "fold_gap_lsb":        high - low - FOLD_OFFSET,
         "op_track_mv":         1e3 * max(tracks),
     }, sweep

@@ -27,6 +27,7 @@ def test_ideal_sweep_figures():
     assert values["idda_ua"] == pytest.approx(14.2)
     assert values["repeat_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert values["strobe_residual_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert values["ref_error_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert values["fold_gap_lsb"] == pytest.approx(0.0, abs=1e-4)
     assert values["op_track_mv"] == pytest.approx(2e-4)
 
@@ -81,6 +82,39 @@ def test_fold_gap_sign(tmp_path):
     log.write_text("\n".join(changed) + "\n")
     values, _ = sweep.figures(read_records(log))
     assert values["fold_gap_lsb"] == pytest.approx(-0.4, abs=1e-4)
+
+
+def _with_reference(run, state, volts):
+    changed = []
+    for line in (CASES / "ideal_sweep.log").read_text().splitlines():
+        words = line.split()
+        if words[:5] == ["rdc", "reference", str(run), "1", str(state)]:
+            line = f"rdc reference {run} 1 {state} {volts:.9e}"
+        changed.append(line)
+    return "\n".join(changed) + "\n"
+
+
+def test_reference_error_both_signs(tmp_path):
+    # REF 0.5 LSB low at the bit-7 strobe of one run and 0.2 LSB high in another
+    lsb = 0.436 / 256
+    log = tmp_path / "run.log"
+    text = _with_reference(4, 6, 0.436 - 0.5 * lsb)
+    log.write_text(text)
+    assert sweep.figures(read_records(log))[0]["ref_error_lsb"] == pytest.approx(0.5, abs=1e-6)
+    log.write_text(text.replace("rdc reference 9 1 8 0.436",
+                                f"rdc reference 9 1 8 {0.436 + 0.2 * lsb:.9e}"))
+    assert sweep.figures(read_records(log))[0]["ref_error_lsb"] == pytest.approx(0.5, abs=1e-6)
+    log.write_text(_with_reference(9, 8, 0.436 + 1.2 * lsb))
+    assert sweep.figures(read_records(log))[0]["ref_error_lsb"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_missing_reference_fails(tmp_path):
+    log = tmp_path / "run.log"
+    lines = [line for line in (CASES / "ideal_sweep.log").read_text().splitlines()
+             if not line.startswith("rdc reference 14 2 9 ")]
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="REF of states 5 to 13"):
+        sweep.figures(read_records(log))
 
 
 # ------------------------------------------------------------------------------

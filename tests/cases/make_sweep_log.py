@@ -49,6 +49,7 @@ def main():
             for state in range(5, 14):
                 value = residues[state]
                 lines.append(f"rdc residue {run} {number} {state} {value:.6e} {value:.6e}")
+                lines.append(f"rdc reference {run} {number} {state} {VREF}")
         lines.append(f"rdc done {run} 1 3.9e-05")
         if conversions == 2:
             lines.append(f"rdc done {run} 2 7.9e-05")
