@@ -8,8 +8,8 @@ rdc_preamp and rdc_latch offset, headroom and sign testbench
 * Parameters
 * ==============================================================================
 .param cm      = 0.25
-.param rswitch = 20k
-.param cplate  = 2.37p
+.param rsource = 1k
+.param tedge   = 200p
 
 .csparam cm_run  = {cm}
 .csparam vdd_run = {vdd}
@@ -35,14 +35,34 @@ csen     SEN         0  20p
 * ==============================================================================
 * Inputs
 * ==============================================================================
-* The sources stand for the top-plate switches, the capacitors for C_S and the
-* array. The search alters the source values between decisions.
-vinp  inp_source  0  {cm}
-vinn  inn_source  0  {cm}
-rinp  inp_source  A  {rswitch}
-rinn  inn_source  X  {rswitch}
-cinp  A           0  {cplate}
-cinn  X           0  {cplate}
+* Each input is a top plate as in the converter: one MIM block with the
+* capacitance of C_S (2.40 pF at tt), behind a copy of the top-plate
+* transmission gate. The gate opens 100 ns before CLK falls and closes 100 ns
+* after CLK rises, so the kickback of a decision stays on the plate as it
+* does while converting, and the next input is set while the switch is shut.
+* The search alters the source values while the switches are open.
+vswitch   vdd_switch  0  {vdd}
+vinp      inp_source  0  {cm}
+vinn      inn_source  0  {cm}
+rinp      inp_source  inp_drive  {rsource}
+rinn      inn_source  inn_drive  {rsource}
+
+vtop_on   top_on_source   0  pulse({vdd} 0 0.9u {tedge} {tedge} {1.2u-tedge} 2u)
+vtop_off  top_off_source  0  pulse(0 {vdd} 0.9u {tedge} {tedge} {1.2u-tedge} 2u)
+rtop_on   top_on_source   top_on   100
+rtop_off  top_off_source  top_off  100
+
+xswitch_a    A  top_on   inp_drive  0           sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ as in rdc_cdac
+xswitch_a_p  A  top_off  inp_drive  vdd_switch  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xswitch_x    X  top_on   inn_drive  0           sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xswitch_x_p  X  top_off  inn_drive  vdd_switch  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+xplate_a  A  0  sky130_fd_pr__cap_mim_m3_1  w=34.5  l=34.5  $ as 256 units of 2 by 2 um
+xplate_x  X  0  sky130_fd_pr__cap_mim_m3_1  w=34.5  l=34.5
+
+* estimated wire loads of rdc_core
+cwire_a  A  0  20f
+cwire_x  X  0  20f
 
 * ==============================================================================
 * Clock
@@ -74,6 +94,15 @@ alter vinn dc = 0.52
 op
 let tail_vsd_v = v(vdd_preamp) - v(xpreamp.common)
 print tail_vsd_v
+
+* ------------------------------------------------------------------------------
+* Tail headroom while tracking, both inputs at 0.70 V
+* ------------------------------------------------------------------------------
+alter vinp dc = 0.70
+alter vinn dc = 0.70
+op
+let tail_vsd_track_v = v(vdd_preamp) - v(xpreamp.common)
+print tail_vsd_track_v
 
 * ------------------------------------------------------------------------------
 * Search plan
@@ -214,6 +243,7 @@ let overdrive[0] = -lsb
 let overdrive[1] = lsb
 let overdrive[2] = -lsb
 let applied = vector(3)
+let levels  = vector(3)
 let index = 0
 while index lt 3
   let input_a = cm_run + (offset_mv/1000 + overdrive[index])/2
@@ -222,19 +252,29 @@ while index lt 3
   alter vinp dc = $&input_a
   alter vinn dc = $&input_x
   resume
+  let last = length(v(COMP)) - 1
+  let levels[index] = v(COMP)[last] gt threshold
   let index = index + 1
 end
-let rise_edge = applied[1]
-let fall_edge = applied[2]
-let comp_high = 0.9*vdd_run
-let comp_low  = 0.1*vdd_run
-meas tran clk_rise_edge when v(CLK)=$&threshold fall=1 td=$&rise_edge > /dev/null
-meas tran comp_rise     when v(COMP)=$&comp_high rise=1 td=$&rise_edge > /dev/null
-meas tran clk_fall_edge when v(CLK)=$&threshold fall=1 td=$&fall_edge > /dev/null
-meas tran comp_fall     when v(COMP)=$&comp_low fall=1 td=$&fall_edge > /dev/null
-let rise_ns = 1e9*(comp_rise - clk_rise_edge)
-let fall_ns = 1e9*(comp_fall - clk_fall_edge)
-let decision_ns = (rise_ns gt fall_ns)*rise_ns + (rise_ns le fall_ns)*fall_ns
+
+* A comparator that misses either edge gets a full cycle, because a measure
+* of an edge that never came would void the run.
+let decision_ns = 2000
+if (levels[0] eq 0) & (levels[1] eq 1) & (levels[2] eq 0)
+  let rise_edge = applied[1]
+  let fall_edge = applied[2]
+  let comp_high = 0.9*vdd_run
+  let comp_low  = 0.1*vdd_run
+  meas tran clk_rise_edge when v(CLK)=$&threshold fall=1 td=$&rise_edge > /dev/null
+  meas tran comp_rise     when v(COMP)=$&comp_high rise=1 td=$&rise_edge > /dev/null
+  meas tran clk_fall_edge when v(CLK)=$&threshold fall=1 td=$&fall_edge > /dev/null
+  meas tran comp_fall     when v(COMP)=$&comp_low fall=1 td=$&fall_edge > /dev/null
+  let rise_ns = 1e9*(comp_rise - clk_rise_edge)
+  let fall_ns = 1e9*(comp_fall - clk_fall_edge)
+  let decision_ns = (rise_ns gt fall_ns)*rise_ns + (rise_ns le fall_ns)*fall_ns
+else
+  echo "note no decision 1 LSB either side of the offset"
+end
 
 * ------------------------------------------------------------------------------
 * Supply current over the searches

@@ -5,6 +5,8 @@
 * periodic noise analysis and its devices are silent in transient, so the
 * mirror and the preamp are taken at their DC operating points, kT/C stands in
 * for sampling, and kT/C of the integrating nodes stands in for the latch.
+* Everything sampled on A and X or added by the comparator is referred to the
+* input through the array gain, which the deck takes from its own capacitances.
 
 * ==============================================================================
 * Parameters
@@ -20,8 +22,6 @@
 * Comparator inputs at the residue's level above the fold at 700 kOhm
 .param input_cm  = 0.25
 
-.param csample   = 2.37p
-.csparam sample_cap        = {csample}
 
 * ==============================================================================
 * Sources
@@ -60,6 +60,20 @@ ccomp    COMP  0  7f
 
 * AC probe on the latch's integrating node, off except for its own analysis
 iprobe_latch  0  xlatch.drain_p  dc 0 ac 0
+
+* ==============================================================================
+* Top plate X while converting
+* ==============================================================================
+* The top-plate switches, open, and the estimated wire load of rdc_core hang on
+* X with the preamp. One MIM block with the capacitance of the array (256
+* units of 2 by 2 um) sits on a probe of its own, so that both capacitances
+* are read apart at this corner.
+xswitch_x    X  0     SEN  0     sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ as in rdc_cdac
+xswitch_x_p  X  VDDA  SEN  VDDA  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+cwire_x      X  0     20f
+
+varray  array_probe  0  dc {input_cm}  ac 0
+xarray  array_probe  0  sky130_fd_pr__cap_mim_m3_1  w=34.5  l=34.5
 
 * ==============================================================================
 * Resistor noise probe
@@ -105,14 +119,35 @@ ac lin 1 100meg 100meg
 let cap = imag(1 / v(xlatch.drain_p)) / (2 * pi * 100e6)
 set latch_cap = "$&cap"
 
+* Capacitance of X without the array, and of the array alone
+alter @iprobe_latch[acmag] = 0
+alter @vinn[acmag] = 1
+alter @varray[acmag] = 1
+ac lin 1 1meg 1meg
+let cap_top = abs(imag(i(vinn))) / (2 * pi * 1e6)
+let cap_array = abs(imag(i(varray))) / (2 * pi * 1e6)
+set top_cap = "$&cap_top"
+set array_cap = "$&cap_array"
+
 setplot const
 let mirror_mv   = 1000 * noise2.onoise_total
 let rref_mv     = 1000 * noise4.onoise_total
 
-* kT/C of C_S and of the array, added
+* Array gain, the share of a plate step that reaches X
+let top_cap     = $top_cap
+let array_cap   = $array_cap
+let array_gain  = array_cap / (array_cap + top_cap)
+
+* Sampling on C_S and on the array, which add. The bottom plate leaves
+* its track node first and samples kT/C on the plate. The top-plate switch
+* then opens on the top plate's own parasitic, and that charge is spread over
+* plate and parasitic once the bottom plate is driven again.
 let boltzmann   = 1.380649e-23
 let temp_kelvin = op1.v(temperature) + 273.15
-let sampling_mv = 1000 * sqrt(2 * boltzmann * temp_kelvin / sample_cap)
+let bottom_var  = boltzmann * temp_kelvin / array_cap
+let top_var     = boltzmann * temp_kelvin * top_cap / (array_cap + top_cap)^2
+let sampling_mv = 1000 * sqrt(2 * (bottom_var + top_var))
+let top_plate_pct = 100 * (sqrt(1 + top_var / bottom_var) - 1)
 
 * Preamp output noise, 1 Hz to 1 GHz, over its gain at 1 Hz. The spectra are
 * densities in V/sqrt(Hz), so their ratio is the gain itself.
@@ -126,11 +161,16 @@ let latch_cap     = $latch_cap
 let latch_mv      = 1000 * sqrt(2 * boltzmann * temp_kelvin / latch_cap) / preamp_gain
 let comparator_mv = sqrt(preamp_mv^2 + latch_mv^2)
 
-let total_mv    = sqrt(mirror_mv^2 + sampling_mv^2 + comparator_mv^2)
+* The mirror term is already a noise of V_SEN against k V_REF. Sampling and
+* comparator noise sit on A - X, where the residue arrives through the array
+* gain, so they are divided by it.
+let total_mv    = sqrt(mirror_mv^2 + (sampling_mv^2 + comparator_mv^2) / array_gain^2)
 
 print mirror_mv
 print rref_mv
 print sampling_mv
+print top_plate_pct
+print array_gain
 print preamp_mv
 print latch_mv
 print comparator_mv

@@ -29,11 +29,12 @@ rdc resistor sweep
 * Every point is its own transient from a DC operating point in track. The
 * records "rdc ..." are turned into figures by rdc.sweep. The logic tracks
 * for nine cycles, five more than the four of the architecture's table, so
-* state s of that table starts at 3 us + 2 us (s + 4) and the comparator
-* strobes on the falling edge 1 us later. A conversion takes 40 us.
+* state s of that table starts at 3 us + 2 us (s + 4), CLK falls 1 us later
+* and the latch strobes a set delay after that. A conversion takes 40 us.
 
 .control
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref) i(vdda)
++ v(xtop.xcore.xlatch.clock)
 + v(DONE) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2)
 + v(CODE1) v(CODE0)
 
@@ -77,11 +78,18 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   linearize
 
   let vth = v(vddd)[0] / 2
+
+  * The latch decides when its own clock falls, a set delay after CLK falls.
+  * The delay is taken at the MSB strobe and held for every later trial.
+  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=21.5u
+  let strobe_delay = floor((strobe_time - 22u) / 10n + 1e-6)
+  let strobe_seconds = strobe_delay * 10n
+
   let track_a = abs(v(xtop.xcore.a)[0] - v(sen)[0])
   let track_x = abs(v(xtop.xcore.x)[0] - v(sen)[0])
   let vref0 = v(xtop.xcore.ref)[0]
   let sen0 = v(sen)[0]
-  echo "rdc run $run rsen $rs conversions $conversions vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x"
+  echo "rdc run $run rsen $rs conversions $conversions vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x strobe $&strobe_seconds"
   let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
   let reference = v(xtop.xcore.ref)
 
@@ -102,15 +110,16 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     end
     echo "rdc code $run $&conversion $&code"
 
-    * Residue 10 ns before the strobe and 10 ns before the next edge, REF
-    * at the strobe
+    * Residue 400 ns, 200 ns and 10 ns before the strobe, REF at the strobe.
+    * The end of the cycle is no reference for settling, because the latch
+    * has decided 0.2 to 0.35 us before it and its kick is still on A and X.
     let state = 5
     while state le 13
-      let strobe = base + 200 * (state - 1) + 100 - 1
-      let settle = base + 200 * state - 1
+      let strobe = base + 200 * (state - 1) + 100 + strobe_delay - 1
       let at_strobe = residue[strobe]
-      let settled = residue[settle]
-      echo "rdc residue $run $&conversion $&state $&at_strobe $&settled"
+      let early = residue[strobe - 40]
+      let middle = residue[strobe - 20]
+      echo "rdc residue $run $&conversion $&state $&early $&middle $&at_strobe"
       let ref_strobe = reference[strobe]
       echo "rdc reference $run $&conversion $&state $&ref_strobe"
       let state = state + 1

@@ -51,6 +51,22 @@ def unquantized_code(code, residue_bit1, residue_bit0, vref):
     return trial_bit0 + residue_bit0 / (gain * lsb)
 
 
+def settling_error(early, middle, strobe):
+    """What a residue still has to settle at the strobe, in volts.
+
+    early, middle and strobe are the residue 400 ns, 200 ns and 0 ns before
+    the strobe. A settling that slows geometrically (ratio r of the two
+    steps, held below 0.95) has r / (1 - r) times the last step left; a
+    faster one, or one that turns round, is taken as the last step itself.
+    """
+    last = strobe - middle
+    first = middle - early
+    ratio = 0.0
+    if first != 0 and last * first > 0:
+        ratio = min(last / first, 0.95)
+    return abs(last) * max(1.0, ratio / (1.0 - ratio))
+
+
 def dnl_from_transitions(transitions):
     """DNL of each code between consecutive transition levels, in LSB.
 

@@ -10,12 +10,17 @@ class RecordError(Exception):
     """A log that is missing, cut short or holds a line that can't be read."""
 
 
+# Latch strobe after the fall of CLK, in seconds: the residue is read there,
+# and a strobe outside this window cannot be read before the next edge
+STROBE_EARLIEST = 0.0
+STROBE_LATEST   = 0.95e-6
+
 # Fields after the record kind: name and type of each
 LAYOUTS = {
     "run":     None,
     "code":    (("run", int), ("conversion", int), ("code", int)),
     "residue": (("run", int), ("conversion", int), ("state", int),
-                ("strobe", float), ("settled", float)),
+                ("early", float), ("middle", float), ("strobe", float)),
     "reference": (("run", int), ("conversion", int), ("state", int),
                   ("volts", float)),
     "done":    (("run", int), ("conversion", int), ("time", float)),
@@ -41,16 +46,19 @@ def _number(text, kind, path, line_number):
 
 
 def _parse_run(words, path, line_number):
-    # rdc run N rsen R conversions C vref V sen V track_a V track_x V
+    # rdc run N rsen R conversions C vref V sen V track_a V track_x V strobe S
     fields = words[2:]
     if len(fields) % 2 != 1:
         raise RecordError(f"{path}:{line_number}: run record has an odd field list")
     record = {"run": _number(fields[0], int, path, line_number)}
     for name, text in zip(fields[1::2], fields[2::2]):
         record[name] = _number(text, float, path, line_number)
-    for name in ("rsen", "conversions", "vref", "sen", "track_a", "track_x"):
+    for name in ("rsen", "conversions", "vref", "sen", "track_a", "track_x", "strobe"):
         if name not in record:
             raise RecordError(f"{path}:{line_number}: run record lacks '{name}'")
+    if not STROBE_EARLIEST <= record["strobe"] <= STROBE_LATEST:
+        raise RecordError(f"{path}:{line_number}: strobe {record['strobe']:.3g} s after the "
+                          "clock's fall leaves the latch no time to decide")
     return record
 
 

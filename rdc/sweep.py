@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from rdc.linearity import (code_errors, endpoint_residuals, unquantized_code,
-                           worst)
+from rdc.linearity import (code_errors, endpoint_residuals, settling_error,
+                           unquantized_code, worst)
 from rdc.records import RecordError, read_records
 
 RREF_NOMINAL = 109e3
@@ -34,7 +34,8 @@ def conversions(records):
         key = (record["run"], record["conversion"])
         if key not in table:
             raise RecordError(f"residue of run {key[0]} conversion {key[1]} has no code")
-        table[key]["residues"][record["state"]] = (record["strobe"], record["settled"])
+        table[key]["residues"][record["state"]] = (record["strobe"], record["early"],
+                                                   record["middle"])
     for record in records["reference"]:
         key = (record["run"], record["conversion"])
         if key not in table:
@@ -74,8 +75,8 @@ def figures(records):
     reference_errors = []
     for entry in table.values():
         lsb = entry["vref"] / 256.0
-        residuals += [abs(strobe - settled) / lsb
-                      for strobe, settled in entry["residues"].values()]
+        residuals += [settling_error(early, middle, strobe) / lsb
+                      for strobe, early, middle in entry["residues"].values()]
         reference_errors += [abs(volts - entry["vref"]) / lsb
                              for volts in entry["references"].values()]
 

@@ -5,7 +5,8 @@
 import pytest
 
 from rdc.linearity import (code_errors, dnl_from_transitions, endpoint_residuals,
-                           ideal_code, missing_codes, unquantized_code, worst)
+                           ideal_code, missing_codes, settling_error,
+                           unquantized_code, worst)
 
 
 # ------------------------------------------------------------------------------
@@ -124,3 +125,29 @@ def test_missing_code_at_the_fold():
 def test_dnl_needs_transitions():
     with pytest.raises(ValueError):
         dnl_from_transitions([1.0, 2.0])
+
+
+# ------------------------------------------------------------------------------
+# Settling at the strobe
+# ------------------------------------------------------------------------------
+
+def test_settling_error_geometric():
+    # Steps of 4 mV then 1 mV: a quarter each time, 1 mV / 3 still to come,
+    # which is less than the last step, so the last step is taken
+    assert settling_error(0.010, 0.014, 0.015) == pytest.approx(0.001)
+    # Steps of 2 mV then 1.8 mV: a ratio of 0.9 leaves nine times the last step
+    assert settling_error(0.0, 0.002, 0.0038) == pytest.approx(0.0018 * 9)
+
+
+def test_settling_error_sign_and_order():
+    # Falling settling reads the same as rising; a residue that turns round
+    # is taken as its last step
+    assert settling_error(-0.010, -0.014, -0.015) == pytest.approx(0.001)
+    assert settling_error(0.0, 0.002, 0.0015) == pytest.approx(0.0005)
+    # A residue whose steps grow is not settling, so it takes the capped ratio
+    assert settling_error(0.0, 0.0005, 0.002) == pytest.approx(0.0015 * 19)
+
+
+def test_settling_error_drift_is_capped():
+    # A linear drift (ratio 1) is held at a ratio of 0.95, 19 times the step
+    assert settling_error(0.0, 0.001, 0.002) == pytest.approx(0.019)

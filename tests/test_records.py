@@ -50,7 +50,7 @@ def test_fit_error_sees_a_bent_code(tmp_path):
             line = "rdc code 6 1 266"
         elif words[:5] == ["rdc", "residue", "6", "1", "12"]:
             value = float(words[5]) + 2 * 0.86 * lsb
-            line = f"rdc residue 6 1 12 {value:.9e} {value:.9e}"
+            line = f"rdc residue 6 1 12 {value:.9e} {value:.9e} {value:.9e}"
         changed.append(line)
     log = tmp_path / "run.log"
     log.write_text("\n".join(changed) + "\n")
@@ -76,7 +76,7 @@ def test_fold_gap_sign(tmp_path):
         words = line.split()
         if words[:4] == ["rdc", "residue", "13", "1"] and words[4] in ("12", "13"):
             value = float(words[5]) - shift
-            line = f"rdc residue 13 1 {words[4]} {value:.9e} {value:.9e}"
+            line = f"rdc residue 13 1 {words[4]} {value:.9e} {value:.9e} {value:.9e}"
         changed.append(line)
     log = tmp_path / "run.log"
     log.write_text("\n".join(changed) + "\n")
@@ -106,6 +106,41 @@ def test_reference_error_both_signs(tmp_path):
     assert sweep.figures(read_records(log))[0]["ref_error_lsb"] == pytest.approx(0.5, abs=1e-6)
     log.write_text(_with_reference(9, 8, 0.436 + 1.2 * lsb))
     assert sweep.figures(read_records(log))[0]["ref_error_lsb"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_late_strobe_fails(tmp_path):
+    # A strobe 0.98 us after the fall of CLK leaves 20 ns before the next edge
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "ideal_sweep.log").read_text()
+                   .replace("track_x 2e-07 strobe 7.5e-07", "track_x 2e-07 strobe 9.8e-07", 1))
+    with pytest.raises(RecordError, match="run.log:2: strobe"):
+        read_records(log)
+
+
+def test_run_without_strobe_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "ideal_sweep.log").read_text()
+                   .replace(" strobe 7.5e-07", "", 1))
+    with pytest.raises(RecordError, match="lacks 'strobe'"):
+        read_records(log)
+
+
+def test_strobe_residual_from_the_approach(tmp_path):
+    # Bit-7 residue of run 4 still 0.4 LSB, then 0.2 LSB, from its strobe value:
+    # a ratio of one half leaves the last step, 0.2 LSB, to settle
+    lsb = 0.436 / 256
+    changed = []
+    for line in (CASES / "ideal_sweep.log").read_text().splitlines():
+        words = line.split()
+        if words[:5] == ["rdc", "residue", "4", "1", "6"]:
+            strobe = float(words[7])
+            line = (f"rdc residue 4 1 6 {strobe - 0.6 * 0.86 * lsb:.9e} "
+                    f"{strobe - 0.2 * 0.86 * lsb:.9e} {strobe:.9e}")
+        changed.append(line)
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(changed) + "\n")
+    values, _ = sweep.figures(read_records(log))
+    assert values["strobe_residual_lsb"] == pytest.approx(0.2 * 0.86, abs=1e-6)
 
 
 def test_missing_reference_fails(tmp_path):

@@ -42,13 +42,14 @@ def main():
         conversions = 2 if run == 14 else 1
         sen = rsen * 1e-6
         lines.append(f"rdc run {run} rsen {rsen:.6g} conversions {conversions} "
-                     f"vref {VREF} sen {sen:.6g} track_a 1e-07 track_x 2e-07")
+                     f"vref {VREF} sen {sen:.6g} track_a 1e-07 track_x 2e-07 strobe 7.5e-07")
         code, residues = conversion(rsen)
         for number in range(1, conversions + 1):
             lines.append(f"rdc code {run} {number} {code}")
             for state in range(5, 14):
                 value = residues[state]
-                lines.append(f"rdc residue {run} {number} {state} {value:.6e} {value:.6e}")
+                lines.append(f"rdc residue {run} {number} {state} {value:.6e} {value:.6e} "
+                             f"{value:.6e}")
                 lines.append(f"rdc reference {run} {number} {state} {VREF}")
         lines.append(f"rdc done {run} 1 3.9e-05")
         if conversions == 2:
