@@ -8,7 +8,7 @@ CONFIG  := signoff/rdc.toml
 RTL     := rtl/rdc_sar.sv rtl/rdc_sar_cosim.v
 COSIM   := build/rtl/rdc_sar_cosim.so
 
-.PHONY: all deps rtl lint test sweep signoff clean
+.PHONY: all deps rtl lint test sweep sweep-mismatch signoff clean
 
 all: rtl
 
@@ -40,11 +40,16 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-sweep: rtl
+sweep: rtl layout
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
 
-signoff: rtl
+# Three fixed-seed mismatch samples of the whole sweep at typical, outside CI
+sweep-mismatch: rtl layout
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 3 -j 3 --out build/sweep-mismatch
+
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/rdc_cdac.toml
 
 clean:
 	rm -rf build
@@ -75,20 +80,7 @@ layout-png: layout
 # Corner crossings
 # ------------------------------------------------------------------------------
 
-CROSSINGS       := records/crossings.toml
-CROSSING_NAMES  := tt ss_rc_low_cold ff_rc_high_hot ff_hot_low_supply tt_rc_low tt_rc_high
-CROSSING_BENCH  := mirror comparator cdac noise
-CROSSING_SIM     = $(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCH) --samples 0 -j 2
-
 .PHONY: crossings
 
-# One run a crossing, so that each row's status belongs to one crossing. A
-# missed row is written into the document before make reports it.
 crossings:
-	rm -rf build/crossings && mkdir -p build/crossings
-	for corner in $(CROSSING_NAMES); do \
-	    $(CROSSING_SIM) --corner $$corner --out build/crossings/$$corner \
-	        > build/crossings/$$corner.log 2>&1; \
-	done
-	$(PYTHON) records/crossings.py $(CROSSINGS) build/crossings doc/crossings.rst \
-	    "$(CROSSING_SIM) --corner CROSSING --out build/crossings/CROSSING"
+	bash records/crossings.sh

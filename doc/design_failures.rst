@@ -137,3 +137,52 @@ after the end of the transient, and the measure that timed it started from
 the count of stops. The deck now ends two cycles later and times each
 decision from the moment its input is applied; the comparator bench then
 gave all three figures in all 90 runs.
+
+11 Preamp tail kick in REF
+==========================
+
+At ss_cold and 700 kOhm the sweep read REF 1.18 mV above its operating
+point at the MSB strobe (0.64 LSB) and 0.6 mV at the bit-7 strobe. While
+tracking, A and X sit at 0.68 V and the preamp tail has 0.08 V of V_SD.
+The hold step drops X and swings the common source by 0.46 V, the tail
+gates carried the kick into PTAIL through their 0.87 MOhm filter, and
+PTAIL also sets the 4 uA of REF. The tail gates now have their own PMOS
+diode, fed with 1 uA from a mirror unit through an NMOS mirror, and the
+filter is gone. The same conversion then read REF within 0.05 mV of its
+operating point at every strobe. The tail itself still leaves saturation
+while tracking at ss_cold (0.068 V at 0.70 V), which the pfet_01v8 input
+pair's V_SG of 0.85 V leaves no room to change, so row
+tail_headroom_track stays unmet.
+
+12 REF at the bit-7 strobe with the drawn core
+==============================================
+
+With the extracted core, one conversion at the fold at ss_cold read REF
+1.34 LSB off its operating point at the bit-7 strobe (0.41 LSB at tt). The
+drawn array adds bottom-plate capacitance and plate-to-plate coupling, and
+REF recovers from the bit-7 step with about 200 ns instead of 100 ns.
+Three ways were weighed: a larger unit (3 by 3 um, which a study on the
+schematic showed leaves REF 2.3 LSB off at the same strobe), a buffer on
+REF (a feedback amplifier with its own stability row) and a later strobe.
+The latch now evaluates only in the last 0.2 to 0.35 us of the low half of
+CLK, behind an RC delay of its clock's fall, and the same runs read REF
+within 0.03 LSB at every strobe and every corner. Because the latch has
+then decided shortly before the end of the cycle, and its kick is still on
+A and X there, the settled residue is no longer read at the end of the
+cycle. The sweep reads the residue 400 ns, 200 ns and 10 ns before the
+strobe, and rdc.linearity takes what is left to settle from the ratio of
+the two steps. At ff_hot the run below the fold still reads 0.142 LSB
+there, the drift of section 9.
+
+13 Back-to-back conversions with the drawn core
+===============================================
+
+With the extracted core, two conversions back to back at 700 kOhm at tt
+read 410.58 and 409.84 (0.74 LSB apart) where the schematic core reads
+0.15 LSB. The same held with the strobe of section 12 taken out, so the
+strobe is not the cause. After an upper-half conversion every bottom plate
+goes from REF to SEN when tracking resumes, and the extraction gives the
+array's plates about 210 fF to VSSA (plate_7 71 fF), whose charge comes
+from SEN. Moving plates to SEN in the last cycle instead was worked
+through and draws more charge, V_REF rather than V_SEN - V_REF. Row repeat
+is listed as unmet with the figure of the whole run.

@@ -5,8 +5,10 @@ Design review
 The architecture was reviewed before design by working concrete cases
 through it: headroom, range and sequencing at the worst corner, the
 budgets, and the CPU time of the longest run. A second review of the plan
-and the specification added cases S1 and S2. Each finding that held is
-listed below with its fix and the run that covers it. Severity is serious
+and the specification added cases S1 and S2. Simulations of the landed
+design added L1 to L6, and a review of the plan for the drawn core, the
+model and the logic added P1 to P4. Each finding that held is listed below
+with its fix and the run that covers it. Severity is serious
 (the converter misses a specification row) or minor (a budget or a
 definition).
 
@@ -114,3 +116,121 @@ The table gives the failing case, the fix and the covering test.
        for the MSB and the one near 0 V above the fold.
      - row offset_shift; the model part is not built yet and is listed
        in the pending list
+
+2 Findings on the landed design
+===============================
+
+Each case below was shown by simulating the landed design at the corner
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_cold and 700 kOhm the preamp tail has 0.08 V of V_SD while
+       tracking. The hold step swings the common source by 0.46 V, the
+       kick reaches PTAIL through the tail gates, and REF stands 1.18 mV
+       high at the MSB strobe.
+     - serious
+     - The tail gates have a diode of their own, fed by a mirror unit
+       through an NMOS mirror, so PTAIL no longer carries the kick. REF at
+       the MSB strobe then stands 0.01 mV off (Design failures, section 11).
+     - row ref_settling (sweep, every corner); row tail_headroom_track
+       stays unmet and pending
+   * - L2
+     - With START held high the second conversion at 700 kOhm loses
+       accuracy, because the parasitic of X and of the bottom plates is
+       recharged from SEN.
+     - serious
+     - Bounded and stated in the README. The drawn array's bottom-plate
+       parasitic makes it worse (Design failures, section 13).
+     - row repeat, unmet with the extracted core and pending
+   * - L3
+     - The converter keeps a bit at A - X of -0.34 mV at tt and -0.70 mV
+       at ss_cold, while the comparator bench reads no offset.
+     - serious
+     - The comparator bench now holds A and X on floating 2.4 pF plates
+       behind copies of the top-plate switches, and still reads no
+       offset. Copies of the bench with REF behind the bottom plate of A
+       and half REF, half VSSA behind X read -0.375 mV at tt and -0.656 mV
+       at ss_cold. The threshold comes from what stands behind the two
+       bottom plates, not from the comparator, so the model must take it
+       from the converter.
+     - rows comparator_offset and offset_shift (comparator bench); the
+       model's rows, not built yet
+   * - L4
+     - The noise estimate leaves out the top-plate kT/C of bottom-plate
+       sampling and the array gain.
+     - minor
+     - Both are now simulated in the noise bench (array gain 0.943 at
+       ss_cold, top-plate term 2.6 %). The estimate reads 0.268 mV at
+       ss_cold and 70 C.
+     - row noise
+   * - L5
+     - rdc_cdac read as generated and repeated itself.
+     - minor
+     - The drawn core is written with unit groups, and its drivers are a
+       separate cell, rdc_cdac_drive, with one driver slice.
+     - LVS of signoff/rdc_cdac.toml
+   * - L6
+     - The cdac bench fed REF from an ideal source and loaded A and X with
+       a one-device stand-in. The pin table gave no compliance for IBIAS.
+     - minor
+     - The cdac bench uses the real mirror, R_REF, preamp and latch. The
+       README gives the IBIAS pin voltage at each corner.
+     - row fold_step (cdac bench)
+
+3 Findings on the plan for the drawn core
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Registering the switch outputs from the present state breaks the
+       20-cycle limit.
+     - serious
+     - The registers are to be loaded from the next-state decode. Not
+       built yet.
+     - rows conversion_cycles and logic_failures; the logic bench is not
+       built yet
+   * - P2
+     - The plan put the sigma of the fold step at 0.32 LSB for 2 by 2 um
+       units. The mismatch bench shows that a C_S to array mismatch
+       enters the fold step only through the parasitic ratio h (about
+       1.4 %), because the MSB threshold and the array's full scale are
+       both V_REF. The kit's combined models also draw 0.47 % over the
+       square root of the area, not 2.8 %.
+     - minor
+     - The 2 by 2 um unit is kept. The fold step's sigma over 30 samples
+       is 0.0013 LSB with 2 by 2 um units and 0.0005 LSB with 3 by 3 um,
+       and the larger unit would leave REF 2.3 LSB off at the bit-7
+       strobe at ss_cold.
+     - row fold_step_spread (cdac_mismatch bench, 30 samples); rows
+       dnl_fold and missing_codes, not built yet
+   * - P3
+     - A reset during a conversion skips the plate raise.
+     - minor
+     - The datasheet is to give 120 us of tracking after RST_N. Not built
+       yet.
+     - the logic bench, not built yet
+   * - P4
+     - CI time on a 2-core machine.
+     - minor
+     - One extracted conversion was timed before the sweep ran on it, and
+       .ci/run prints the time of each configuration. The README gives
+       the CPU time of the whole run.
+     - .ci/run
+

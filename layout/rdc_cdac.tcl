@@ -93,6 +93,15 @@ proc stack_m4_m2 {side x y} {
     put_centred $side via2 $x $y 0.28 0.28
 }
 
+proc well_tap {side x y} {
+    put_centred $side nsd $x $y 0.5 0.5
+    put_centred $side nsc $x $y 0.17 0.17
+    put_centred $side li $x $y 0.45 0.45
+    put_centred $side mcon $x $y 0.17 0.17
+    put_centred $side m1 $x $y 0.38 0.38
+    via1_at $side $x $y
+}
+
 proc place {def side x y} {
     box position [grid [expr {$side * $x}]]um [grid $y]um
     if {$side < 0} {
@@ -283,7 +292,7 @@ foreach side {1 -1} {
         }
     }
 
-    # ring plates
+    # ring plates, the far column apart from the corners
     for {set i 0} {$i < 18} {incr i} {
         for {set j 0} {$j < 18} {incr j} {
             if {![ring $i $j]} continue
@@ -295,7 +304,7 @@ foreach side {1 -1} {
                 put $side m3 [expr {$x + $m3_x2 - 0.01}] [expr {$y + $m3_y1}] \
                     [expr {[unit_x [expr {$i + 1}]] + $m3_x1 + 0.01}] [expr {$y + $m3_y2}]
             }
-            if {($i == 0 || $i == 17) && $j < 17} {
+            if {($i == 0 || ($i == 17 && $j > 0 && $j < 16)) && $j < 17} {
                 put $side m3 [expr {$x + $m3_x1}] [expr {$y + $m3_y2 - 0.01}] \
                     [expr {$x + $m3_x2}] [expr {[unit_y [expr {$j + 1}]] + $m3_y1 + 0.01}]
             }
@@ -366,13 +375,45 @@ put 1 m1 -0.2 [expr {$supply_y(VSSA) - 0.2}] 0.2 [expr {$join_y + 0.2}]
 via1_at 1 0 $supply_y(VSSA)
 
 # ------------------------------------------------------------------------------
+# Wells under the blocks
+# ------------------------------------------------------------------------------
+# The array's bottom plates, tracks, trunks and buses lie over an n-well on
+# SEN, where they would otherwise load the substrate. Every plate returns to
+# SEN when tracking starts, so this coupling draws no charge from SEN then.
+# The well under C_S is on VSSA instead, because b returns from VSSA to REF
+# just before tracking and would kick SEN. Both wells are drawn alike, so A
+# and X keep equal parasitics. The far ring column is tied to its well,
+# because every track passes under it.
+
+set well_x1    1.0
+set well_x2    [expr {$trunk_x(8) + 0.8}]
+set well_y1    [expr {$plate_y(8) - 0.8}]
+set well_y2    [expr {$block_y2 + 0.8}]
+set well_tap_x [expr {($trunk_x(0) + [unit_x 16]) / 2.0}]
+
+foreach {side net} {1 SEN -1 VSSA} {
+    put $side nwell $well_x1 $well_y1 $well_x2 $well_y2
+    put $side nwell [expr {$well_tap_x - 0.6}] [expr {$supply_y($net) - 0.6}] \
+        [expr {$well_tap_x + 0.6}] $well_y1
+    well_tap $side $well_tap_x $supply_y($net)
+
+    foreach j {4 12} {
+        set x [unit_x 17]
+        set y [expr {[unit_y $j] + $pitch_y / 2.0}]
+        well_tap $side $x $y
+        put_centred $side m2 $x $y 0.6 0.6
+        put_centred $side via2 $x $y 0.28 0.28
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Switch row
 # ------------------------------------------------------------------------------
 
 set supply_span(VDDA) {}
-set supply_span(SEN)  {}
+set supply_span(SEN)  [list $well_tap_x]
 set supply_span(REF)  {}
-set supply_span(VSSA) {0}
+set supply_span(VSSA) [list 0 [expr {-$well_tap_x}]]
 set gate_span(TOP_ON)  {}
 set gate_span(TOP_OFF) {}
 set gate_span(SEN_ON)  {}

@@ -71,18 +71,30 @@ takes about 97 s of one core at schematic level.
 
 ## 2 Views
 
-The views of each block are listed below.
+The views of each block are listed below. Only rdc_cdac is drawn.
 
-| Block | Schematic | Bench |
-|---|---|---|
-| rdc_mirror | cells/rdc_mirror.spice | benches/mirror.sp, benches/noise.sp |
-| rdc_rref | cells/rdc_rref.spice | benches/mirror.sp, benches/noise.sp |
-| rdc_cdac | cells/rdc_cdac.spice | benches/cdac.sp |
-| rdc_preamp | cells/rdc_preamp.spice | benches/comparator.sp, benches/noise.sp |
-| rdc_latch | cells/rdc_latch.spice | benches/comparator.sp |
-| rdc_core | cells/rdc_core.spice | benches/sweep.sp, benches/supply.sp |
-| rdc_top | cells/rdc_top.spice | benches/sweep.sp, benches/supply.sp |
-| rdc_sar | rtl/rdc_sar.sv, rtl/rdc_sar_cosim.v | benches/sweep.sp |
+| Block | Schematic | Layout | Bench |
+|---|---|---|---|
+| rdc_mirror | cells/rdc_mirror.spice | | benches/mirror.sp, benches/noise.sp |
+| rdc_rref | cells/rdc_rref.spice | | benches/mirror.sp, benches/noise.sp |
+| rdc_cdac | cells/rdc_cdac.spice | layout/rdc_cdac.tcl (Magic) | benches/cdac.sp, benches/cdac_mismatch.sp, benches/cdac_drawn.sp |
+| rdc_cdac_drive | cells/rdc_cdac_drive.spice | | benches/cdac.sp |
+| rdc_preamp | cells/rdc_preamp.spice | | benches/comparator.sp, benches/noise.sp |
+| rdc_latch | cells/rdc_latch.spice | | benches/comparator.sp |
+| rdc_core | cells/rdc_core.spice | | benches/sweep.sp, benches/supply.sp |
+| rdc_top | cells/rdc_top.spice | | benches/sweep.sp, benches/supply.sp |
+| rdc_sar | rtl/rdc_sar.sv, rtl/rdc_sar_cosim.v | | benches/sweep.sp |
+
+The drawn core holds C_S and the array as two mirrored blocks of 16 by 16
+units of 2 by 2 um, each in a ring of dummy units, with a grounded met4
+guard between them and the 34 switch devices in a row along the edge that
+faces the comparator. `make layout` writes build/layout/rdc_cdac.gds, and
+signoff/rdc_cdac.toml judges its DRC, LVS and extracted fold step. Every
+converter bench (sweep, supply) simulates the extracted cell through its
+layout key in signoff/rdc.toml. The block benches cdac and cdac_mismatch
+simulate it too, since the key holds for every bench of that configuration.
+
+![rdc_cdac layout](doc/rdc_cdac_layout.png)
 
 ## 3 Signal interface
 
@@ -92,7 +104,7 @@ The pins of rdc_top are listed below.
 |---|---|---|---|
 | VDDA, VSSA | supply | analog | 1.62 to 1.98 V |
 | VDDD, VSSD | supply | digital | equal to VDDA |
-| IBIAS | input | analog | 1 uA bias current, sunk by the pin |
+| IBIAS | input | analog | 1 uA bias current, sunk by the pin, which stands at 0.18 V (ss_cold), 0.42 V (tt) and 0.70 V (ff_hot) |
 | SEN | inout | analog | sensor electrode, R_SEN to VSSA |
 | CLK | input | VDDD | 500 kHz clock |
 | RST_N | input | VDDD | asynchronous reset, active low |
@@ -101,34 +113,51 @@ The pins of rdc_top are listed below.
 | CODE[8:0] | output | VDDD | conversion result |
 
 A conversion follows a step of R_SEN, or power-up, only after 120 us of
-tracking (7.5 time constants of 700 kOhm on 22 pF).
+tracking (7.5 time constants of 700 kOhm on 22 pF). The external bias sink
+must hold 1 uA down to 0.18 V.
+
+With START held high, conversions follow each other after nine track
+cycles (18 us). Each return to tracking after an upper-half conversion
+draws the charge of X's parasitic and of the array's bottom-plate
+parasitic from SEN, and at 700 kOhm SEN has recovered only about 70 % of
+that dip when the next sample is taken. The row repeat gives the cost at
+each corner in the table of results. The figures of single conversions
+hold when START is held low for at least 15 cycles between conversions,
+which gives about 48 us of tracking in all, 3.4 time constants of 700 kOhm
+on 20.4 pF. That figure is estimated from the measured repeat
+error and the sensor's time constant, and was not simulated.
 
 ## 4 Use
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest,
-the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of
-this workplace. Only a run of `signoff run` whose last line is SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list, `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Verilator, Magic, KLayout's
+Python module (for the layout plot), Python 3 with pytest, the SKY130 PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace.
+Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on the pending list,
+`signoff/pending`.
 
-On a fresh machine, these two commands do all the set-up. The first
-converts the resistor sweep at typical and prints the codes, the second runs
-the tests of the measurement code (the one that `.ci/run` calls).
+On a fresh machine, these two commands do all the set-up. The first runs
+the main job, `.ci/run`, which builds the logic and the layout from source,
+runs the tests, runs `signoff run` on each configuration in `signoff/`
+(signoff/rdc.toml for the converter, signoff/rdc_cdac.toml for the drawn
+core) and prints the pending list and the time of each configuration. The
+second runs the tests of the measurement code.
 
 ```
-make sweep
+bash .ci/run
 make test
 ```
 
-`.ci/run` builds the logic from source, runs the tests, runs `signoff run` on
-each configuration in `signoff/`, and prints the pending list and the time
-of each configuration.
+The records too long for CI are make targets. `make crossings` runs the
+block benches at the crossings of transistor, passive, supply and
+temperature corners and writes doc/crossings.rst. `make sweep` converts the
+resistor sweep at typical and prints the codes.
 
 ## 5 Not yet done
 
-The capacitor array is not drawn, so no figure is extracted. The
-real-number model, its fold and agreement rows, the logic's own bench,
-reset test and flow, the datasheet, the corner crossings and the planted
-faults are not built. The project's row strobe_residual is unmet at ff_hot
-(0.124 LSB against 0.1; Design failures, section 9). Each stands in
+The real-number model, its fold and agreement rows, the logic's own bench,
+reset test and flow, the datasheet, and the planted faults of the model and
+of the logic are not built. The project's rows strobe_residual (at ff_hot),
+repeat (with the extracted core) and tail_headroom_track (at ss_cold) are
+unmet (Design failures, sections 9, 11, 12 and 13). Each stands in
 `signoff/pending` with its reason.
