@@ -184,5 +184,36 @@ strobe is not the cause. After an upper-half conversion every bottom plate
 goes from REF to SEN when tracking resumes, and the extraction gives the
 array's plates about 210 fF to VSSA (plate_7 71 fF), whose charge comes
 from SEN. Moving plates to SEN in the last cycle instead was worked
-through and draws more charge, V_REF rather than V_SEN - V_REF. Row repeat
-is listed as unmet with the figure of the whole run.
+through and draws more charge, V_REF rather than V_SEN - V_REF. The array,
+its tracks and its plate buses now lie over an n-well tied to SEN, and C_S
+over an equal n-well tied to VSSA, so that the plates' coupling goes to the
+node they return to. The plates' capacitance to VSSA fell from 207 fF to
+27 fF, and the whole run then read repeat at 0.18 (tt), 0.11 (ss_cold)
+and 0.31 LSB (ff_hot). The well under C_S stays on VSSA, because b returns
+from VSSA to REF just before tracking and kicked SEN through its well in a
+trial with both wells on SEN.
+
+14 Bit weights of the drawn array
+=================================
+
+The first whole run with the extracted core read the unquantized error
+after the endpoint fit at 0.141 LSB at ss_cold and 0.128 LSB at ff_hot,
+against 0.1 (0.06 and 0.01 on the schematic). Besides the MIM units, the
+extraction gives each bit's bottom-plate net a capacitance to X's straps
+that is not in proportion to its units, from 8.26 % of the bit's MIM
+capacitance for bit 6 to 8.79 % for bit 3, so the weights seen at X are
+off by up to -0.055 LSB (bit 6) and -0.039 LSB (bit 7).
+
+The X straps crossed the gaps between rows, where there is no metal3, and
+coupled to the outer plate track of each row, so bits whose tracks ran in
+the outer slots gained more. Every row gap now has a metal2 lining tied to
+VSSA that screens the tracks from the straps, and the tracks of bits 7 and
+6 are 0.3 um wide so that they take the same share as the small bits. The
+weights then lie within 0.0105 LSB of binary (the dummy; bits 7 to 0
+within 0.0082 LSB), and the sweep at ss_cold read the unquantized error
+at 0.072 LSB. The lining adds load to the bottom plates (plate_7 to VSSA
+from 9 to 73 fF, b from 194 to 333 fF), and the same run read REF at the
+bit-7 strobe 0.115 LSB off its operating point, against 0.1, and repeat at
+0.44 LSB. Cutting the lining to short pieces under each strap crossing,
+joined on metal1, should remove most of that load and was not tried.
+

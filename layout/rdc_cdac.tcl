@@ -17,6 +17,8 @@ set guard_half   1.0
 set guard_space  1.0
 set slot_pitch   0.48
 set track_width  0.14
+set wide_width   0.3
+set shield_open  0.9
 set trunk_pitch  0.8
 set trunk_width  0.32
 set bus_pitch    0.7
@@ -318,6 +320,20 @@ foreach side {1 -1} {
             [expr {[unit_x 0] + $cc_x1 + 0.1}] [expr {$y + $ring_strap / 2}]
     }
 
+    # Each gap between rows is lined on metal2, tied to the axis ring column.
+    # The straps of X cross the gaps with no metal3 under them and would
+    # otherwise couple to the outer tracks of both rows. The lining stops short
+    # of the row above, and with the wider tracks of bits 7 and 6 that opening
+    # gives those bits the X coupling per unit that the smaller bits pick up
+    # where their tracks cross the column gaps.
+    for {set j 0} {$j < 16} {incr j} {
+        set y1 [expr {[unit_y $j] + $m3_y2 + 0.04}]
+        set y2 [expr {[unit_y [expr {$j + 1}]] + $m3_y1 - 0.04 - $shield_open}]
+        put $side m2 [expr {[unit_x 0] - 0.3}] $y1 [expr {[unit_x 16] + $m3_x2 + 0.6}] $y2
+        put_centred $side m2 [unit_x 0] [expr {($y1 + $y2) / 2.0}] 0.6 0.6
+        put_centred $side via2 [unit_x 0] [expr {($y1 + $y2) / 2.0}] 0.28 0.28
+    }
+
     # top plate, one strap a column joined in the gap above the ring row
     for {set i 1} {$i < 17} {incr i} {
         set x [expr {[unit_x $i] + $top_x}]
@@ -349,8 +365,9 @@ foreach side {1 -1} {
         foreach slot [array names first] {
             set k [plate_index $track_bit($slot)]
             set y [slot_y $j $slot]
-            put $side m2 [expr {$first($slot) - 0.23}] [expr {$y - $track_width / 2}] \
-                [expr {$trunk_x($k) + 0.2}] [expr {$y + $track_width / 2}]
+            set width [expr {$track_bit($slot) in {7 6} ? $wide_width : $track_width}]
+            put $side m2 [expr {$first($slot) - 0.23}] [expr {$y - $width / 2}] \
+                [expr {$trunk_x($k) + 0.2}] [expr {$y + $width / 2}]
             via1_at $side $trunk_x($k) $y
             if {![info exists trunk_top($side,$k)] || $y > $trunk_top($side,$k)} {
                 set trunk_top($side,$k) $y

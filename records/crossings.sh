@@ -49,7 +49,7 @@ EOT
         echo
         echo '```'
         awk -v name="\"$crossing\"" '$1 == "name" && $3 == name {show = 1; print; next}
-            show && /^\[\[/ {show = 0} show && NF' "$config"
+            show && /^\[\[/ {show = 0} show && NF && !/^#/' "$config"
         echo '```'
         echo
         if [ -s "$out/$crossing/spec/table.md" ]; then

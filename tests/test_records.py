@@ -126,8 +126,8 @@ def test_run_without_strobe_fails(tmp_path):
 
 
 def test_strobe_residual_from_the_approach(tmp_path):
-    # Bit-7 residue of run 4 still 0.4 LSB, then 0.2 LSB, from its strobe value:
-    # a ratio of one half leaves the last step, 0.2 LSB, to settle
+    # Bit-7 residue of run 4 0.6 LSB, then 0.2 LSB, short of its strobe value:
+    # steps of 0.4 and 0.2 LSB, a ratio of one half, leave the last step to settle
     lsb = 0.436 / 256
     changed = []
     for line in (CASES / "ideal_sweep.log").read_text().splitlines():
