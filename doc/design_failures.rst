@@ -214,6 +214,10 @@ within 0.0082 LSB), and the sweep at ss_cold read the unquantized error
 at 0.072 LSB. The lining adds load to the bottom plates (plate_7 to VSSA
 from 9 to 73 fF, b from 194 to 333 fF), and the same run read REF at the
 bit-7 strobe 0.115 LSB off its operating point, against 0.1, and repeat at
-0.44 LSB. Cutting the lining to short pieces under each strap crossing,
-joined on metal1, should remove most of that load and was not tried.
+0.44 LSB. The whole run read repeat at 0.60 (tt), 0.44 (ss_cold) and
+0.88 LSB (ff_hot), so that row is unmet again, and the unquantized error at
+0.026, 0.072 and 0.033 LSB. The same run read strobe_residual within
+0.089 LSB at every corner, so the drift of section 9 now stays under its
+limit. Cutting the lining to short pieces under each strap crossing,
+joined on metal1, should remove most of the added load and was not tried.
 

@@ -32,42 +32,69 @@ at every decision.
 
 ## 1 Results
 
-The table below gives each figure with the run that made it. Every figure
-is from the schematic (transistors with junction areas and estimated wire
-loads, the SAR logic in d_cosim); nothing is drawn or extracted yet, and the
-real-number model is not built yet.
+The table below gives each row with the run that made it. Every converter
+figure (sweep, supply) and every figure of the cdac and cdac_mismatch
+benches is from transistors with the drawn core extracted (capacitance
+only) and every other block as schematic with junction areas and estimated
+wire loads, the SAR logic in d_cosim. The mirror, comparator and noise
+figures are from the schematic alone. The real-number model is not built.
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit
-ae1133f on 2026-12-23, which ran `signoff run signoff/rdc.toml` whole (last
-line SIGNOFF OPEN; its report is build/signoff/rdc/report.json).
+Every figure in the table comes from one run: `.ci/run` on a fresh clone of
+commit d9510b9 on 2026-12-23, which ran `signoff run` whole on
+signoff/rdc.toml and signoff/rdc_cdac.toml. The later commit that carries
+this table changes only the pending list and the documents, and its own
+`.ci/run` is named in section 4.
 
-| Row | Limit | Worst, at | Over the corners | Status |
-|---|---|---|---|---|
-| fit_error | at most 1 LSB | 0.8 LSB, ss_cold | 0.6 to 0.8 | met |
-| code_error_tt | at most 3 LSB | 0.72 LSB, tt | tt only | met |
-| conversion_cycles | at most 20 | 20, every corner | 20 | met |
-| supply_current | at most 25 uA | 15.05 uA, tt | tt only | met |
-| supply_change | at most 1 LSB | 0 LSB | 0 at every corner | met |
-| mirror_compliance | at most 0.1 % | 0.0152 %, ff_hot | 0.0081 to 0.0152 | met |
-| comparator_offset | sigma at most 2 mV | 1.31 mV, tt, cm 0.02 V, 30 samples | 1.30 at cm 0.5 V | met |
-| noise | at most 0.47 mV | 0.265 mV, ss_cold at 70 C | ss_cold only | met |
-| systematic | at most 0.1 LSB | 0.060 LSB, ss_cold | 0.010 to 0.060 | met |
-| repeat | at most 0.5 LSB | 0.44 LSB, ss_cold | 0.34 to 0.44 | met |
-| strobe_residual | at most 0.1 LSB | 0.124 LSB, ff_hot | 0.035 to 0.124 | unmet, pending |
-| fold_gap | within 0.2 LSB | -0.0046 LSB, ff_hot | -0.0013 to -0.0046 | met |
-| fold_step | at most 0.2 LSB | 0.0060 LSB, ff_hot | 0.0035 to 0.0060 | met |
-| op_track, op_track_supply | at most 0.1 mV | 3.3e-6 mV, ss_cold | | met |
-| tail_headroom | at least 0.15 V | 0.218 V, ss_cold | 0.218 to 0.777 | met |
-| comparator_sign | 1 | 1 at every corner | | met |
-| offset_shift | at most 0.15 mV | 0.016 mV, tt, 30 samples | | met |
-| dnl_fold, missing_codes, model_agreement, model_fit_slow | | not built | | pending |
-| logic_failures, logic_reset_unknowns, flow rows | | not built | | pending |
+| Row | Limit | Worst, at | Over the corners | View | Status |
+|---|---|---|---|---|---|
+| fit_error | at most 1 LSB | 0.9 LSB, ss_cold | 0.6 to 0.9 | extracted core | met |
+| code_error_tt | at most 3 LSB | 0.93 LSB, tt | tt only | extracted core | met |
+| conversion_cycles | at most 20 | 20, every corner | 20 | extracted core | met |
+| supply_current | at most 25 uA | 19.4 uA, tt | tt only | extracted core | met |
+| supply_change | at most 1 LSB | 0 LSB | 0 at every corner | extracted core | met |
+| mirror_compliance | at most 0.1 % | 0.0152 %, ff_hot | 0.0081 to 0.0152 | schematic | met |
+| comparator_offset | sigma at most 2 mV | 1.35 mV, tt, 30 samples | 1.35 at cm 0.02 and 0.5 V | schematic | met |
+| noise | at most 0.47 mV | 0.268 mV, ss_cold at 70 C | ss_cold only | schematic, .noise estimate | met |
+| systematic | at most 0.1 LSB | 0.072 LSB, ss_cold | 0.026 to 0.072 | extracted core | met |
+| repeat | at most 0.5 LSB | 0.88 LSB, ff_hot | 0.44 to 0.88 | extracted core | unmet, pending |
+| strobe_residual | at most 0.1 LSB | 0.089 LSB, ff_hot | 0.021 to 0.089 | extracted core | met |
+| ref_settling | at most 0.1 LSB | 0.115 LSB, ss_cold | 0.016 to 0.115 | extracted core | unmet, pending |
+| fold_gap | within 0.2 LSB | -0.014 LSB, tt | -0.008 to -0.014 | extracted core | met |
+| fold_step | at most 0.2 LSB | 0.0086 LSB, ff_hot | 0.0066 to 0.0086 | extracted core | met |
+| fold_step_spread | sigma at most 0.22 LSB | 0.0015 LSB, tt, 30 samples | tt only | extracted core | met |
+| fold_step_drawn | at most 0.2 LSB | 0.014 LSB, ff_hot | 0.010 to 0.014 | extracted core alone | met |
+| op_track, op_track_supply | at most 0.1 mV | 3.3e-6 mV, ss_cold | | extracted core | met |
+| tail_headroom | at least 0.15 V | 0.220 V, ss_cold | 0.220 to 0.776 | schematic | met |
+| tail_headroom_track | at least 0.15 V | 0.068 V, ss_cold | ss_cold only | schematic | unmet, pending |
+| comparator_sign | 1 | 1 at every corner | | schematic | met |
+| offset_shift | at most 0.15 mV | 0.031 mV, tt, 30 samples | | schematic | met |
+| dnl_fold, missing_codes, model_agreement, model_fit_slow | | not built | | | pending |
+| logic_failures, logic_reset_unknowns, flow rows | | not built | | | pending |
 
-Rows systematic to offset_shift are the project's own (signoff/rdc.toml);
-the others are the specification's. The sweep converted its 15 points in
-about 1450 s at each corner in that run, with the three corners and the
-other benches side by side on 8 cores: one conversion, 41 us of transient,
-takes about 97 s of one core at schematic level.
+Rows systematic to offset_shift are the project's own (signoff/rdc.toml
+and signoff/rdc_cdac.toml); the others are the specification's. The drawn
+core passes DRC (KLayout deck and Magic's full rules) and LVS (682
+devices), is 16641 um2, and its extraction holds 2816 fF of wiring.
+Its three planted faults are caught: two layout slips (a top-plate strap
+run into the dummy ring, caught by LVS, and A's exit run over the array's
+plate buses, caught by fold_step_drawn) and a circuit slip (the latch's
+outputs crossed, caught by comparator_sign).
+
+The run took 22 min 20 s of wall time and 105.6 CPU-minutes (user and
+system time of `.ci/run`) on 8 cores, with a record sweep running beside
+it; the previous whole run, alone on the machine, took 15 min and 87
+CPU-minutes. One conversion (41 us of transient) took 55 s of one core with
+the schematic core and 62 s with the extracted core, at tt with the
+machine lightly loaded.
+
+Two records were made outside CI. `make crossings` ran the block benches
+at five crossings of the corners and met every row (doc/crossings.md).
+`make sweep-mismatch` converted the sweep at tt on three fixed-seed
+mismatch samples (commit d9510b9) and read fit_error 0.5 LSB, systematic
+0.024, 0.030 and 0.027 LSB, code_error 2.85, 1.93 and 2.85 LSB (the raw code
+follows the mismatch of R_REF and of the mirror), ref_error 0.036 to
+0.060 LSB, and repeat 0.61 to 0.62 LSB, which misses its row as at tt
+without mismatch.
 
 ## 2 Views
 
@@ -122,10 +149,11 @@ draws the charge of X's parasitic and of the array's bottom-plate
 parasitic from SEN, and at 700 kOhm SEN has recovered only about 70 % of
 that dip when the next sample is taken. The row repeat gives the cost at
 each corner in the table of results. The figures of single conversions
-hold when START is held low for at least 15 cycles between conversions,
-which gives about 48 us of tracking in all, 3.4 time constants of 700 kOhm
-on 20.4 pF. That figure is estimated from the measured repeat
-error and the sensor's time constant, and was not simulated.
+hold when START is held low for at least 16 cycles between conversions,
+which gives about 50 us of tracking in all, 3.5 time constants of 700 kOhm
+on 20.4 pF. That figure is estimated from the worst measured repeat error
+(0.88 LSB at ff_hot) and the sensor's time constant, and was not
+simulated.
 
 ## 4 Use
 
@@ -157,7 +185,7 @@ resistor sweep at typical and prints the codes.
 
 The real-number model, its fold and agreement rows, the logic's own bench,
 reset test and flow, the datasheet, and the planted faults of the model and
-of the logic are not built. The project's rows strobe_residual (at ff_hot),
-repeat (with the extracted core) and tail_headroom_track (at ss_cold) are
-unmet (Design failures, sections 9, 11, 12 and 13). Each stands in
-`signoff/pending` with its reason.
+of the logic are not built. The project's rows repeat (0.88 LSB at ff_hot),
+ref_settling (0.115 LSB at ss_cold) and tail_headroom_track (0.068 V at
+ss_cold) are unmet (Design failures, sections 11, 13 and 14). Each stands
+in `signoff/pending` with its reason.
