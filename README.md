@@ -39,11 +39,12 @@ only) and every other block as schematic with junction areas and estimated
 wire loads, the SAR logic in d_cosim. The mirror, comparator and noise
 figures are from the schematic alone. The real-number model is not built.
 
-Every figure in the table comes from one run: `.ci/run` on a fresh clone of
-commit d9510b9 on 2026-12-23, which ran `signoff run` whole on
-signoff/rdc.toml and signoff/rdc_cdac.toml. The later commit that carries
-this table changes only the pending list and the documents, and its own
-`.ci/run` is named in section 4.
+Every figure in the table comes from `.ci/run` on a fresh clone of commit
+d9510b9 on 2026-12-23, which ran `signoff run` whole on signoff/rdc.toml
+and signoff/rdc_cdac.toml. The next commit, 98d2c25, changes only the
+pending list and the documents; `.ci/run` on a fresh clone of it read the
+same figures at every corner and ended SIGNOFF OPEN (converter) and
+SIGNOFF PASS (drawn core), exit 0.
 
 | Row | Limit | Worst, at | Over the corners | View | Status |
 |---|---|---|---|---|---|
@@ -80,10 +81,10 @@ run into the dummy ring, caught by LVS, and A's exit run over the array's
 plate buses, caught by fold_step_drawn) and a circuit slip (the latch's
 outputs crossed, caught by comparator_sign).
 
-The run took 22 min 20 s of wall time and 105.6 CPU-minutes (user and
-system time of `.ci/run`) on 8 cores, with a record sweep running beside
-it; the previous whole run, alone on the machine, took 15 min and 87
-CPU-minutes. One conversion (41 us of transient) took 55 s of one core with
+The run on 98d2c25 took 19 min 10 s of wall time and 106 CPU-minutes (user
+and system time of `.ci/run`) on 8 cores, within the 180 CPU-minutes that
+a 2-core machine allows in 120 minutes (signoff/rdc.toml 1128 s,
+signoff/rdc_cdac.toml 12 s). One conversion (41 us of transient) took 55 s of one core with
 the schematic core and 62 s with the extracted core, at tt with the
 machine lightly loaded.
 
