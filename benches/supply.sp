@@ -32,6 +32,7 @@ rdc supply change
 
 .control
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref)
++ v(xtop.xcore.xlatch.clock)
 + v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1)
 + v(CODE0)
 
@@ -49,8 +50,13 @@ foreach supply 1.62 1.98
   let vref0 = v(xtop.xcore.ref)[0]
   let sen0 = v(sen)[0]
 
+  * The latch decides a set delay after CLK falls; the delay is taken at the
+  * MSB strobe, as in the sweep
+  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=21.5u
+  let strobe_delay = floor((strobe_time - 22u) / 10n + 1e-6)
+
   * CODE read 1 us into state 14, residues of the last two trials at
-  * their strobes
+  * their strobes (CLK falls at samples 3600 and 3800)
   let code = 0
   let weight = 256
   foreach pin code8 code7 code6 code5 code4 code3 code2 code1 code0
@@ -60,8 +66,11 @@ foreach supply 1.62 1.98
     end
     let weight = weight / 2
   end
-  let residue_bit1 = v(xtop.xcore.a)[3599] - v(xtop.xcore.x)[3599]
-  let residue_bit0 = v(xtop.xcore.a)[3799] - v(xtop.xcore.x)[3799]
+  let bit1_strobe = 3599 + strobe_delay
+  let bit0_strobe = 3799 + strobe_delay
+  let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
+  let residue_bit1 = residue[bit1_strobe]
+  let residue_bit0 = residue[bit0_strobe]
   echo "rdc supply $supply $&code $&residue_bit1 $&residue_bit0 $&vref0 $&sen0 $&track_a $&track_x"
   destroy all
 end

@@ -112,7 +112,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 
     * Residue 400 ns, 200 ns and 10 ns before the strobe, REF at the strobe.
     * The end of the cycle is no reference for settling, because the latch
-    * has decided 0.2 to 0.35 us before it and its kick is still on A and X.
+    * has decided 0.1 to 0.27 us before it and its kick is still on A and X.
     let state = 5
     while state le 13
       let strobe = base + 200 * (state - 1) + 100 + strobe_delay - 1

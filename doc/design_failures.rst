@@ -221,3 +221,66 @@ bit-7 strobe 0.115 LSB off its operating point, against 0.1, and repeat at
 limit. Cutting the lining to short pieces under each strap crossing,
 joined on metal1, should remove most of the added load and was not tried.
 
+
+15 Lining load on SEN and REF
+=============================
+
+The metal2 lining of section 14 took over the coupling of each bottom
+plate's edge, which had gone to the SEN well, and put it on VSSA, and it
+added capacitance of its own: plate_7 had 9 fF to VSSA and 62 fF to SEN
+without the lining, and 73 fF and 53 fF with it; b rose from 189 to
+333 fF to VSSA. Short conversions at 200, 450 and 700 kOhm, with two back
+to back at 700 kOhm, read repeat at 0.44 LSB (ss_cold) and 0.88 LSB
+(ff_hot).
+
+Under the array the lining is now tied to the far ring column, on the SEN
+well, which moves plate_7's coupling to 11 fF on VSSA and 116 fF on SEN.
+The bit weights do not change, since the lining's shape is the same. The
+same short runs read repeat at 0.056 LSB (ss_cold) and 0.33 LSB (ff_hot).
+
+REF at the strobe was worst below the fold, 0.111 and 0.115 LSB at 250
+and 300 kOhm at ss_cold, in the trial after a rejected bit (state 8), and
+at most 0.008 LSB above the fold. A transient at 300 kOhm shows REF
+dipping by up to 70 LSB when the plates switch and recovering with a time
+constant of 200 to 250 ns, longer for codes that leave about half the
+array on REF. Below the fold b stays on REF, and its 333 fF to VSSA adds
+to that load. Two ways were tried:
+
+- The lining under C_S tied to REF, through a metal1 line beside the
+  guard, so that b's coupling to it draws nothing while b sits on REF.
+  REF then read 0.078 LSB at ss_cold, but strobe_residual at ff_hot read
+  0.142 LSB in the run just below the fold, where the drift of section 9
+  (the common source of the preamp still rising with 0.16 V of residue)
+  met a REF overshoot of 0.02 LSB in the same direction, so that the
+  residue moved steadily over the last 400 ns. The change was taken back.
+- A later strobe, with the lining under C_S on VSSA: the latch's RC delay
+  has 1.19 pF in place of 1.06 pF, and the latch strobes 0.73 us (ff_hot)
+  to 0.90 us (ss_cold) after CLK falls, which leaves 0.1 us before CLK
+  rises. The sweep at ss_cold read REF within 0.080 LSB at every strobe.
+
+Two more inverters in the latch's clock path, to sharpen its fall, changed
+no figure: the clock already falls in 20 ns, and the residue's last step
+before the strobe comes from the drift of section 9, not from the latch.
+The sweep at ff_hot reads strobe_residual at 0.090 LSB, close to its limit,
+for the same reason.
+
+16 Headroom of the preamp tail while tracking (unmet)
+=====================================================
+
+Row tail_headroom_track asks for 0.15 V of V_SD on the preamp tail with
+both inputs at 0.70 V, the common mode that tracking reaches at 700 kOhm,
+at ss_cold. The pfet_01v8 input pair (8 fingers of 17 by 0.35 um a side)
+needs 0.85 V of V_SG there at 1 uA a device, which leaves the tail
+0.068 V. The specification allows only nfet_01v8 and pfet_01v8, so a
+low-threshold pair is out. Two attempts with the same gate area were run
+on the comparator bench at ss_cold:
+
+- 8 fingers of 24 by 0.25 um a side: 0.140 V.
+- 8 fingers of 40 by 0.15 um a side: 0.343 V, with an offset sigma of
+  1.23 mV over 30 samples at ss_cold. The sweep with the extracted core
+  then read fit_error 9.6 LSB and repeat 0.76 LSB at ff_hot, and REF at
+  0.102 LSB at ss_cold, so the pair was taken back.
+
+The pair stays at 0.35 um and the row stays unmet. The tail then sits in
+triode only while tracking, when the comparator does not decide, and the
+kick this caused into REF is removed by the tail's own diode (section 11).

@@ -149,8 +149,13 @@ named.
        recharged from SEN.
      - serious
      - Bounded and stated in the README. The drawn array's bottom-plate
-       parasitic makes it worse (Design failures, section 13).
-     - row repeat, unmet with the extracted core and pending
+       parasitic made it worse (Design failures, section 13); the metal2
+       lining under the array's rows is now tied to the well of the
+       array, which is SEN, instead of VSSA, so a return to tracking no
+       longer recharges it from SEN (Design failures, section 15). With
+       the extracted core the second conversion stands at most 0.33 LSB
+       from the first, at ff_hot.
+     - row repeat (sweep, every corner, extracted core)
    * - L3
      - The converter keeps a bit at A - X of -0.34 mV at tt and -0.70 mV
        at ss_cold, while the comparator bench reads no offset.

@@ -18,7 +18,7 @@ set guard_space  1.0
 set slot_pitch   0.48
 set track_width  0.14
 set wide_width   0.3
-set shield_open  0.9
+set lining_height 0.22
 set trunk_pitch  0.8
 set trunk_width  0.32
 set bus_pitch    0.7
@@ -320,18 +320,37 @@ foreach side {1 -1} {
             [expr {[unit_x 0] + $cc_x1 + 0.1}] [expr {$y + $ring_strap / 2}]
     }
 
-    # Each gap between rows is lined on metal2, tied to the axis ring column.
-    # The straps of X cross the gaps with no metal3 under them and would
-    # otherwise couple to the outer tracks of both rows. The lining stops short
-    # of the row above, and with the wider tracks of bits 7 and 6 that opening
-    # gives those bits the X coupling per unit that the smaller bits pick up
-    # where their tracks cross the column gaps.
+    # Each gap between rows is lined on metal2. The straps of A and X cross
+    # the gaps with no metal3 under them and would otherwise couple to the
+    # outer tracks of both rows. The lining stops short of the row above, and
+    # with the wider tracks of bits 7 and 6 that opening gives those bits the
+    # X coupling per unit that the smaller bits pick up where their tracks
+    # cross the column gaps.
+    #
+    # The edges of the bottom plates beside a gap couple to its lining.
+    # Under the array the lining is tied to the far ring column, on the SEN
+    # well, so that this coupling draws no charge from SEN when the plates
+    # return to it (Design failures, section 15); the lining beside the ring
+    # row, whose plates are VSSA, stays on the axis column. Under C_S every
+    # lining is tied to the axis column, VSSA, like the well there.
     for {set j 0} {$j < 16} {incr j} {
         set y1 [expr {[unit_y $j] + $m3_y2 + 0.04}]
-        set y2 [expr {[unit_y [expr {$j + 1}]] + $m3_y1 - 0.04 - $shield_open}]
+        set y2 [expr {$y1 + $lining_height}]
+        set yc [expr {($y1 + $y2) / 2.0}]
         put $side m2 [expr {[unit_x 0] - 0.3}] $y1 [expr {[unit_x 16] + $m3_x2 + 0.6}] $y2
-        put_centred $side m2 [unit_x 0] [expr {($y1 + $y2) / 2.0}] 0.6 0.6
-        put_centred $side via2 [unit_x 0] [expr {($y1 + $y2) / 2.0}] 0.28 0.28
+        if {$side > 0 && $j > 0} {
+            set x [unit_x 17]
+            set y [expr {$y1 + 0.18}]
+            put $side m2 [unit_x 16] $y1 [expr {$x + 0.3}] $y2
+            put_centred $side m2 $x $y 0.6 0.36
+            # gaps 4 and 12 hold the well taps, whose pad the lining meets
+            if {$j != 4 && $j != 12} {
+                put_centred $side via2 $x $y 0.28 0.28
+            }
+        } else {
+            put_centred $side m2 [unit_x 0] $yc 0.6 0.6
+            put_centred $side via2 [unit_x 0] $yc 0.28 0.28
+        }
     }
 
     # top plate, one strap a column joined in the gap above the ring row
