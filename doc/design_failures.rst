@@ -273,13 +273,22 @@ at ss_cold. The pfet_01v8 input pair (8 fingers of 17 by 0.35 um a side)
 needs 0.85 V of V_SG there at 1 uA a device, which leaves the tail
 0.068 V. The specification allows only nfet_01v8 and pfet_01v8, so a
 low-threshold pair is out. Two attempts with the same gate area were run
-on the comparator bench at ss_cold:
+on the comparator bench at ss_cold, and a third later:
 
 - 8 fingers of 24 by 0.25 um a side: 0.140 V.
 - 8 fingers of 40 by 0.15 um a side: 0.343 V, with an offset sigma of
   1.23 mV over 30 samples at ss_cold. The sweep with the extracted core
   then read fit_error 9.6 LSB and repeat 0.76 LSB at ff_hot, and REF at
   0.102 LSB at ss_cold, so the pair was taken back.
+- 8 fingers of 30 by 0.2 um a side: 0.197 V, with an offset sigma of
+  1.58 mV over 30 samples at ss_cold, but one sample (number 3) showed
+  memory: the searches from above and below disagreed by 5.2 mV at
+  common mode 0.5 V and by 7.0 mV at 0.02 V, so offset_shift read
+  2.61 mV (at most 0.15 mV) and one search found no decision within
+  1 LSB either side of the offset. The pair was taken back.
+
+Three attempts are recorded. The best figure with the pair that meets
+every other row stays 0.068 V.
 
 The pair stays at 0.35 um and the row stays unmet. The tail then sits in
 triode only while tracking, when the comparator does not decide, and the

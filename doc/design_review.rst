@@ -142,7 +142,8 @@ named.
        through an NMOS mirror, so PTAIL no longer carries the kick. REF at
        the MSB strobe then stands 0.01 mV off (Design failures, section 11).
      - row ref_settling (sweep, every corner); row tail_headroom_track
-       stays unmet and pending
+       stays unmet and pending after three attempts (Design failures,
+       section 16)
    * - L2
      - With START held high the second conversion at 700 kOhm loses
        accuracy, because the parasitic of X and of the bottom plates is
