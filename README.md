@@ -89,7 +89,7 @@ the schematic core and 62 s with the extracted core, at tt with the
 machine lightly loaded.
 
 Two records were made outside CI. `make crossings` ran the block benches
-at five crossings of the corners and met every row (doc/crossings.md).
+at six crossings of the corners and met every row (doc/crossings.md).
 `make sweep-mismatch` converted the sweep at tt on three fixed-seed
 mismatch samples (commit d9510b9) and read fit_error 0.5 LSB, systematic
 0.024, 0.030 and 0.027 LSB, code_error 2.85, 1.93 and 2.85 LSB (the raw code
@@ -146,15 +146,16 @@ must hold 1 uA down to 0.18 V.
 
 With START held high, conversions follow each other after nine track
 cycles (18 us). Each return to tracking after an upper-half conversion
-draws the charge of X's parasitic and of the array's bottom-plate
-parasitic from SEN, and at 700 kOhm SEN has recovered only about 70 % of
-that dip when the next sample is taken. The row repeat gives the cost at
-each corner in the table of results. The figures of single conversions
-hold when START is held low for at least 16 cycles between conversions,
-which gives about 50 us of tracking in all, 3.5 time constants of 700 kOhm
-on 20.4 pF. That figure is estimated from the worst measured repeat error
-(0.88 LSB at ff_hot) and the sensor's time constant, and was not
-simulated.
+draws charge from SEN into the parasitics of X and of the array's
+switches, and at 700 kOhm SEN has not quite recovered when the next
+sample is taken. The row repeat bounds the difference between the first
+and the second of two conversions at 700 kOhm: 0.146 LSB at tt, 0.062 LSB
+at ss_cold and 0.326 LSB at ff_hot (table of results). For the figures of
+single conversions, hold START low for about 14 cycles more between
+conversions, so that the converter tracks about 45 us in all. That time is
+estimated, not simulated: the dip decays with 700 kOhm on 20.4 pF
+(14.3 us), and 27 us more brings the worst measured difference, 0.33 LSB,
+under 0.05 LSB.
 
 ## 4 Use
 
@@ -179,14 +180,14 @@ make test
 
 The records too long for CI are make targets. `make crossings` runs the
 block benches at the crossings of transistor, passive, supply and
-temperature corners and writes doc/crossings.rst. `make sweep` converts the
+temperature corners and writes doc/crossings.md. `make sweep` converts the
 resistor sweep at typical and prints the codes.
 
 ## 5 Not yet done
 
 The real-number model, its fold and agreement rows, the logic's own bench,
 reset test and flow, the datasheet, and the planted faults of the model and
-of the logic are not built. The project's rows repeat (0.88 LSB at ff_hot),
-ref_settling (0.115 LSB at ss_cold) and tail_headroom_track (0.068 V at
-ss_cold) are unmet (Design failures, sections 11, 13 and 14). Each stands
-in `signoff/pending` with its reason.
+of the logic are not built. Of the project's rows only tail_headroom_track
+is unmet (0.068 V at ss_cold, against at least 0.15 V), after three
+attempts that were taken back (Design failures, sections 11 and 16). Each
+stands in `signoff/pending` with its reason.
