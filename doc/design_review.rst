@@ -221,9 +221,10 @@ named.
        square root of the area, not 2.8 %.
      - minor
      - The 2 by 2 um unit is kept. The fold step's sigma over 30 samples
-       is 0.0013 LSB with 2 by 2 um units and 0.0005 LSB with 3 by 3 um,
-       and the larger unit would leave REF 2.3 LSB off at the bit-7
-       strobe at ss_cold.
+       is 0.0015 LSB with the drawn 2 by 2 um units extracted. On the
+       schematic it was 0.0013 LSB with 2 by 2 um units and 0.0005 LSB
+       with 3 by 3 um, and the larger unit would leave REF 2.3 LSB off
+       at the bit-7 strobe at ss_cold.
      - row fold_step_spread (cdac_mismatch bench, 30 samples); rows
        dnl_fold and missing_codes, not built yet
    * - P3

@@ -40,62 +40,62 @@ wire loads, the SAR logic in d_cosim. The mirror, comparator and noise
 figures are from the schematic alone. The real-number model is not built.
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit
-d9510b9 on 2026-12-23, which ran `signoff run` whole on signoff/rdc.toml
-and signoff/rdc_cdac.toml. The next commit, 98d2c25, changes only the
-pending list and the documents; `.ci/run` on a fresh clone of it read the
-same figures at every corner and ended SIGNOFF OPEN (converter) and
-SIGNOFF PASS (drawn core), exit 0.
+e5db298 on 2026-12-23, which ran `signoff run` whole on signoff/rdc.toml
+and signoff/rdc_cdac.toml and ended SIGNOFF OPEN (converter, every failure
+on the pending list) and SIGNOFF PASS (drawn core), exit 0. The commit
+that follows it changes only the documents.
 
 | Row | Limit | Worst, at | Over the corners | View | Status |
 |---|---|---|---|---|---|
 | fit_error | at most 1 LSB | 0.9 LSB, ss_cold | 0.6 to 0.9 | extracted core | met |
 | code_error_tt | at most 3 LSB | 0.93 LSB, tt | tt only | extracted core | met |
 | conversion_cycles | at most 20 | 20, every corner | 20 | extracted core | met |
-| supply_current | at most 25 uA | 19.4 uA, tt | tt only | extracted core | met |
+| supply_current | at most 25 uA | 19.3 uA, tt | tt only | extracted core | met |
 | supply_change | at most 1 LSB | 0 LSB | 0 at every corner | extracted core | met |
 | mirror_compliance | at most 0.1 % | 0.0152 %, ff_hot | 0.0081 to 0.0152 | schematic | met |
 | comparator_offset | sigma at most 2 mV | 1.35 mV, tt, 30 samples | 1.35 at cm 0.02 and 0.5 V | schematic | met |
 | noise | at most 0.47 mV | 0.268 mV, ss_cold at 70 C | ss_cold only | schematic, .noise estimate | met |
-| systematic | at most 0.1 LSB | 0.072 LSB, ss_cold | 0.026 to 0.072 | extracted core | met |
-| repeat | at most 0.5 LSB | 0.88 LSB, ff_hot | 0.44 to 0.88 | extracted core | unmet, pending |
-| strobe_residual | at most 0.1 LSB | 0.089 LSB, ff_hot | 0.021 to 0.089 | extracted core | met |
-| ref_settling | at most 0.1 LSB | 0.115 LSB, ss_cold | 0.016 to 0.115 | extracted core | unmet, pending |
-| fold_gap | within 0.2 LSB | -0.014 LSB, tt | -0.008 to -0.014 | extracted core | met |
-| fold_step | at most 0.2 LSB | 0.0086 LSB, ff_hot | 0.0066 to 0.0086 | extracted core | met |
+| systematic | at most 0.1 LSB | 0.082 LSB, ss_cold | 0.030 to 0.082 | extracted core | met |
+| repeat | at most 0.5 LSB | 0.33 LSB, ff_hot | 0.062 to 0.33 | extracted core | met |
+| strobe_residual | at most 0.1 LSB | 0.090 LSB, ff_hot | 0.023 to 0.090 | extracted core | met |
+| ref_settling | at most 0.1 LSB | 0.080 LSB, ss_cold | 0.014 to 0.080 | extracted core | met |
+| fold_gap | within 0.2 LSB | -0.005 LSB, tt | -0.002 to -0.005 | extracted core | met |
+| fold_step | at most 0.2 LSB | 0.027 LSB, ff_hot | 0.020 to 0.027 | extracted core | met |
 | fold_step_spread | sigma at most 0.22 LSB | 0.0015 LSB, tt, 30 samples | tt only | extracted core | met |
-| fold_step_drawn | at most 0.2 LSB | 0.014 LSB, ff_hot | 0.010 to 0.014 | extracted core alone | met |
+| fold_step_drawn | at most 0.2 LSB | 0.037 LSB, ff_hot | 0.027 to 0.037 | extracted core alone | met |
 | op_track, op_track_supply | at most 0.1 mV | 3.3e-6 mV, ss_cold | | extracted core | met |
 | tail_headroom | at least 0.15 V | 0.220 V, ss_cold | 0.220 to 0.776 | schematic | met |
 | tail_headroom_track | at least 0.15 V | 0.068 V, ss_cold | ss_cold only | schematic | unmet, pending |
 | comparator_sign | 1 | 1 at every corner | | schematic | met |
-| offset_shift | at most 0.15 mV | 0.031 mV, tt, 30 samples | | schematic | met |
+| offset_shift | at most 0.15 mV | 0.063 mV, tt, 30 samples | | schematic | met |
 | dnl_fold, missing_codes, model_agreement, model_fit_slow | | not built | | | pending |
 | logic_failures, logic_reset_unknowns, flow rows | | not built | | | pending |
 
 Rows systematic to offset_shift are the project's own (signoff/rdc.toml
 and signoff/rdc_cdac.toml); the others are the specification's. The drawn
 core passes DRC (KLayout deck and Magic's full rules) and LVS (682
-devices), is 16641 um2, and its extraction holds 2816 fF of wiring.
+devices), is 16641 um2, and its extraction holds 2798 fF of wiring.
 Its three planted faults are caught: two layout slips (a top-plate strap
 run into the dummy ring, caught by LVS, and A's exit run over the array's
 plate buses, caught by fold_step_drawn) and a circuit slip (the latch's
 outputs crossed, caught by comparator_sign).
 
-The run on 98d2c25 took 19 min 10 s of wall time and 106 CPU-minutes (user
+The run on e5db298 took 18 min 2 s of wall time and 99 CPU-minutes (user
 and system time of `.ci/run`) on 8 cores, within the 180 CPU-minutes that
-a 2-core machine allows in 120 minutes (signoff/rdc.toml 1128 s,
-signoff/rdc_cdac.toml 12 s). One conversion (41 us of transient) took 55 s of one core with
-the schematic core and 62 s with the extracted core, at tt with the
-machine lightly loaded.
+a 2-core machine allows in 120 minutes (signoff/rdc.toml 1062 s,
+signoff/rdc_cdac.toml 8 s). One conversion (41 us of transient) took 55 s
+of one core with the schematic core and 62 s with the extracted core, at
+tt with the machine lightly loaded.
 
-Two records were made outside CI. `make crossings` ran the block benches
-at six crossings of the corners and met every row (doc/crossings.md).
-`make sweep-mismatch` converted the sweep at tt on three fixed-seed
-mismatch samples (commit d9510b9) and read fit_error 0.5 LSB, systematic
-0.024, 0.030 and 0.027 LSB, code_error 2.85, 1.93 and 2.85 LSB (the raw code
-follows the mismatch of R_REF and of the mirror), ref_error 0.036 to
-0.060 LSB, and repeat 0.61 to 0.62 LSB, which misses its row as at tt
-without mismatch.
+Two records were made outside CI, on the circuit of commit 26d65cd, which
+e5db298 leaves unchanged. `make crossings` ran the block benches at six
+crossings of the corners and met every row (doc/crossings.md). `make
+sweep-mismatch` converted the sweep at tt on three fixed-seed mismatch
+samples with the extracted core and met every row of the sweep in each:
+fit_error 0.5 LSB, systematic 0.023, 0.031 and 0.028 LSB, code_error 2.85,
+1.93 and 2.85 LSB (the raw code follows the mismatch of R_REF and of the
+mirror), repeat 0.173, 0.165 and 0.172 LSB, strobe_residual 0.018 to 0.024
+LSB, ref_settling 0.024 to 0.041 LSB and fold_gap -0.013 to 0.003 LSB.
 
 ## 2 Views
 
