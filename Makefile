@@ -84,3 +84,33 @@ layout-png: layout
 
 crossings:
 	bash records/crossings.sh
+
+# ------------------------------------------------------------------------------
+# Logic bench
+# ------------------------------------------------------------------------------
+
+.PHONY: logic
+
+logic:
+	bash benches/logic/run.sh
+
+# ------------------------------------------------------------------------------
+# Model linearity
+# ------------------------------------------------------------------------------
+
+# Full-code ramp of the model at each corner over the mismatch samples, outside
+# CI. RDC_MODEL_RAMP=full makes the fold bench ramp every code.
+MODEL_CORNERS ?= tt ss_cold ff_hot
+MODEL_SAMPLES ?= 30
+MODEL_JOBS    ?= 6
+
+.PHONY: model-linearity
+
+model-linearity: rtl layout
+	for corner in $(MODEL_CORNERS); do \
+	    RDC_MODEL_RAMP=full $(SIGNOFF) sim $(CONFIG) fold --corner $$corner \
+	        --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS) \
+	        --out build/model-linearity/$$corner || exit 1; \
+	done
+	$(PYTHON) -m rdc.model table doc/model_linearity.md \
+	    $(addprefix build/model-linearity/,$(MODEL_CORNERS))

@@ -27,8 +27,9 @@ rdc supply change
 * ==============================================================================
 
 * VDDA and VDDD move together. State s of the architecture's table starts at
-* 3 us + 2 us (s + 4), because the logic tracks for nine cycles. Each supply gets its own transient from a DC
-* operating point in track, and rdc.supply turns the records into figures.
+* 5 us + 2 us (s + 4), because the logic tracks for nine cycles. Each
+* supply gets its own transient from a DC operating point in track, and
+* rdc.supply turns the records into figures.
 
 .control
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref)
@@ -41,7 +42,7 @@ foreach supply 1.62 1.98
   alterparam vdd = $supply
   alterparam vddd = $supply
   reset
-  tran 10n 41u
+  tran 10n 43u
   linearize
 
   let vth = v(vddd)[0] / 2
@@ -52,22 +53,22 @@ foreach supply 1.62 1.98
 
   * The latch decides a set delay after CLK falls; the delay is taken at the
   * MSB strobe, as in the sweep
-  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=21.5u
-  let strobe_delay = floor((strobe_time - 22u) / 10n + 1e-6)
+  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=23.5u
+  let strobe_delay = floor((strobe_time - 24u) / 10n + 1e-6)
 
   * CODE read 1 us into state 14, residues of the last two trials at
-  * their strobes (CLK falls at samples 3600 and 3800)
+  * their strobes (CLK falls at samples 3800 and 4000)
   let code = 0
   let weight = 256
   foreach pin code8 code7 code6 code5 code4 code3 code2 code1 code0
-    let level = v($pin)[4000]
+    let level = v($pin)[4200]
     if level gt vth
       let code = code + weight
     end
     let weight = weight / 2
   end
-  let bit1_strobe = 3599 + strobe_delay
-  let bit0_strobe = 3799 + strobe_delay
+  let bit1_strobe = 3799 + strobe_delay
+  let bit0_strobe = 3999 + strobe_delay
   let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
   let residue_bit1 = residue[bit1_strobe]
   let residue_bit0 = residue[bit0_strobe]

@@ -29,7 +29,7 @@ rdc resistor sweep
 * Every point is its own transient from a DC operating point in track. The
 * records "rdc ..." are turned into figures by rdc.sweep. The logic tracks
 * for nine cycles, five more than the four of the architecture's table, so
-* state s of that table starts at 3 us + 2 us (s + 4), CLK falls 1 us later
+* state s of that table starts at 5 us + 2 us (s + 4), CLK falls 1 us later
 * and the latch strobes a set delay after that. A conversion takes 40 us.
 
 .control
@@ -66,14 +66,14 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   set rs = $points[$run]
   if $run lt 14
     set conversions = 1
-    alterparam tstart = 4.5u
+    alterparam tstart = 6.5u
   else
     set conversions = 2
     alterparam tstart = 100u
   end
   alterparam rsen = $rs
   reset
-  let tstop = 1u + 40u * $conversions
+  let tstop = 3u + 40u * $conversions
   tran 10n $&tstop
   linearize
 
@@ -81,8 +81,8 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 
   * The latch decides when its own clock falls, a set delay after CLK falls.
   * The delay is taken at the MSB strobe and held for every later trial.
-  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=21.5u
-  let strobe_delay = floor((strobe_time - 22u) / 10n + 1e-6)
+  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=23.5u
+  let strobe_delay = floor((strobe_time - 24u) / 10n + 1e-6)
   let strobe_seconds = strobe_delay * 10n
 
   let track_a = abs(v(xtop.xcore.a)[0] - v(sen)[0])
@@ -95,7 +95,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 
   let conversion = 1
   while conversion le $conversions
-    let base = 1300 + 4000 * (conversion - 1)
+    let base = 1500 + 4000 * (conversion - 1)
 
     * CODE is valid from the start of state 14, read 1 us into it
     let read = base + 2700
@@ -132,7 +132,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   if $conversions gt 1
     meas tran done_second when v(done)=$&vth rise=2
     echo "rdc done $run 2 $&done_second"
-    meas tran idda avg i(vdda) from=3u to=43u
+    meas tran idda avg i(vdda) from=5u to=45u
     let idda_ua = -1e6 * idda
     echo "rdc current $run $&idda_ua"
   end

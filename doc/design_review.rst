@@ -208,10 +208,12 @@ named.
      - Registering the switch outputs from the present state breaks the
        20-cycle limit.
      - serious
-     - The registers are to be loaded from the next-state decode. Not
-       built yet.
-     - rows conversion_cycles and logic_failures; the logic bench is not
-       built yet
+     - The switch outputs leave registers loaded from the next-state
+       decode, COMP included, so every switch changes on the edge that
+       enters its state and the conversion stays at 20 cycles.
+     - row conversion_cycles (sweep, every corner); row logic_failures
+       (the logic bench compares the registered outputs with the earlier
+       combinational decode after and before every rising edge)
    * - P2
      - The plan put the sigma of the fold step at 0.32 LSB for 2 by 2 um
        units. The mismatch bench shows that a C_S to array mismatch
@@ -226,13 +228,16 @@ named.
        with 3 by 3 um, and the larger unit would leave REF 2.3 LSB off
        at the bit-7 strobe at ss_cold.
      - row fold_step_spread (cdac_mismatch bench, 30 samples); rows
-       dnl_fold and missing_codes, not built yet
+       dnl_fold and missing_codes (fold bench, model fed from each of 30
+       samples of the extracted core)
    * - P3
      - A reset during a conversion skips the plate raise.
      - minor
-     - The datasheet is to give 120 us of tracking after RST_N. Not built
-       yet.
-     - the logic bench, not built yet
+     - The datasheet gives 120 us of tracking after RST_N, as after
+       power-up or a step of the sensor.
+     - row logic_failures (the logic bench resets four conversions
+       between edges, one with FOLD set, and checks that every output
+       returns to tracking at once and that the next code is right)
    * - P4
      - CI time on a 2-core machine.
      - minor

@@ -35,57 +35,75 @@ module rdc_sar #(
     localparam int BIT0_STATE = TRACK_CYCLES + 9;
     localparam int LAST_STATE = TRACK_CYCLES + 10;
 
-    logic [4:0] state;
-    logic       msb;
-    logic [7:0] result;
-    logic [7:0] trial;
+    logic [4:0] state, state_next;
+    logic       msb, msb_next;
+    logic [7:0] result, result_next;
+    logic [7:0] trial, trial_next;
+    logic [8:0] code_next;
 
     // ------------------------------------------------------------------------
-    // Sequencer
+    // Reset synchronizer
     // ------------------------------------------------------------------------
+
+    // RST_N is asserted at once and released two edges later, because its
+    // release is not aligned to CLK.
+    logic [1:0] reset_sync;
+    logic       reset_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state <= 5'd0;
-        end else if (state == 5'd0) begin
-            if (start) state <= 5'd1;
-        end else if (state == 5'(LAST_STATE)) begin
-            state <= 5'd0;
-        end else begin
-            state <= state + 5'd1;
-        end
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
+    assign reset_n = reset_sync[1];
+
     // ------------------------------------------------------------------------
-    // Successive approximation
+    // Next state
     // ------------------------------------------------------------------------
 
     // COMP is 1 when the sampled input is above the trial level, so a trial
     // bit is kept on COMP = 1. COMP is read on the edge that ends a trial.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_comb begin
+        state_next  = state;
+        msb_next    = msb;
+        result_next = result;
+        trial_next  = trial;
+        code_next   = code;
+
+        if (state == 5'd0) begin
+            if (start) state_next = 5'd1;
+        end else if (state == 5'(LAST_STATE)) begin
+            state_next = 5'd0;
+        end else begin
+            state_next = state + 5'd1;
+        end
+
+        if (state == 5'(MSB_STATE)) begin
+            msb_next    = comp;
+            result_next = 8'd0;
+            trial_next  = 8'h80;
+        end else if (state > 5'(MSB_STATE) && state <= 5'(BIT0_STATE)) begin
+            if (comp) result_next = result | trial;
+            trial_next = trial >> 1;
+        end
+
+        if (state == 5'(BIT0_STATE))
+            code_next = {msb, comp ? (result | trial) : result};
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state  <= 5'd0;
             msb    <= 1'b0;
             result <= 8'd0;
             trial  <= 8'd0;
-        end else if (state == 5'(MSB_STATE)) begin
-            msb    <= comp;
-            result <= 8'd0;
-            trial  <= 8'h80;
-        end else if (state > 5'(MSB_STATE) && state <= 5'(BIT0_STATE)) begin
-            if (comp) result <= result | trial;
-            trial <= trial >> 1;
-        end
-    end
-
-    // ------------------------------------------------------------------------
-    // Output code
-    // ------------------------------------------------------------------------
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            code <= 9'd0;
-        end else if (state == 5'(BIT0_STATE)) begin
-            code <= {msb, comp ? (result | trial) : result};
+            code   <= 9'd0;
+        end else begin
+            state  <= state_next;
+            msb    <= msb_next;
+            result <= result_next;
+            trial  <= trial_next;
+            code   <= code_next;
         end
     end
 
@@ -93,22 +111,34 @@ module rdc_sar #(
     // Switch controls
     // ------------------------------------------------------------------------
 
-    // In the last state an upper-half conversion raises every bottom plate
-    // to REF, which brings X back near SEN before tracking resumes.
-    always_comb begin
-        trk_n = state >= 5'(HOLD_STATE);
-        hold  = state == 5'(HOLD_STATE);
-        fold  = msb && state > 5'(MSB_STATE) && state < 5'(LAST_STATE);
-        dum   = state == 5'(MSB_STATE);
-        done  = state == 5'(LAST_STATE);
-        if (state == 5'(MSB_STATE))
-            dac   = 8'hff;
-        else if (state > 5'(MSB_STATE) && state < 5'(LAST_STATE))
-            dac   = result | trial;
-        else if (state == 5'(LAST_STATE))
-            dac   = msb ? 8'hff : result;
-        else
-            dac   = 8'h00;
+    // The switches are driven from registers loaded with the decode of the
+    // next state, so no decode glitch reaches a switch and every control
+    // still changes on the edge that enters its state. In the last state an
+    // upper-half conversion raises every bottom plate to REF, which brings X
+    // back near SEN before tracking resumes.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trk_n <= 1'b0;
+            hold  <= 1'b0;
+            fold  <= 1'b0;
+            dum   <= 1'b0;
+            done  <= 1'b0;
+            dac   <= 8'h00;
+        end else begin
+            trk_n <= state_next >= 5'(HOLD_STATE);
+            hold  <= state_next == 5'(HOLD_STATE);
+            fold  <= msb_next && state_next > 5'(MSB_STATE) && state_next < 5'(LAST_STATE);
+            dum   <= state_next == 5'(MSB_STATE);
+            done  <= state_next == 5'(LAST_STATE);
+            if (state_next == 5'(MSB_STATE))
+                dac <= 8'hff;
+            else if (state_next > 5'(MSB_STATE) && state_next < 5'(LAST_STATE))
+                dac <= result_next | trial_next;
+            else if (state_next == 5'(LAST_STATE))
+                dac <= msb_next ? 8'hff : result_next;
+            else
+                dac <= 8'h00;
+        end
     end
 
 endmodule
