@@ -293,3 +293,82 @@ every other row stays 0.068 V.
 The pair stays at 0.35 um and the row stays unmet. The tail then sits in
 triode only while tracking, when the comparator does not decide, and the
 kick this caused into REF is removed by the tail's own diode (section 11).
+
+17 Model parameters ignored
+===========================
+
+The first runs of the model printed code 511 for every resistance. Icarus
+13 matched no item of a ``case`` on a string variable, so no figure of the
+parameter file was set, and vvp printed an error but went on. The names
+are now compared in an if and else chain, and the benches fail on any
+line of the model's output that they do not expect.
+
+18 Model above the converter by half an LSB
+===========================================
+
+With the comparator's offsets from its own bench, the noiseless model read
+0.41 to 0.53 LSB above the unquantized transistor codes at tt, and four of
+the 11 codes differed. The converter's residue A - X carries the charge
+that the hold leaves on A and X (-0.70 mV at tt, -0.48 mV at ss_cold),
+which the model's ideal sampling lacks. The model's cdac deck now reads
+that error at the full-scale trial, against (V_SEN - V_REF) / (1 + h_X),
+and the model takes it off both comparator offsets. The model then read
+0.03 LSB below to 0.10 LSB above the transistors. What stands behind the
+two bottom plates moves the threshold by a further 0.1 to 0.2 mV in the
+lower half (Design review, finding L3), and is symmetric near the
+fold, so it is left out of the model.
+
+19 First conversion after reset one cycle later
+===============================================
+
+The two-stage reset synchronizer holds the logic in reset for two rising
+edges after RST_N rises. With RST_N released at 1.5 us as before, the
+logic would leave reset only after the edge at 5 us, and START, which fell
+at 4.5 us, would never be seen. The benches now
+release RST_N at 0.5 us and hold START over the edge at 5 us, and every
+read time moved by one cycle. The sweep at tt read the same figures as
+before (repeat 0.147 LSB against 0.146 LSB).
+
+20 Command benches and the converter's top
+==========================================
+
+signoff refuses a command bench that lists a cell and never reads
+``$SIGNOFF_NETLIST``, so the logic's bench and its flow first listed
+rdc_top, whose kit buffers set the ports' drivers and loads. A ``[[cell]]``
+entry for rdc_top made signoff supply that netlist alone to every bench,
+without the leaf cells and the kit's buffers, and the supply bench failed
+on an unknown subcircuit. Both benches now list no cell, since they
+simulate no SPICE, and the flow's constraints name the kit cells around the
+logic directly.
+
+21 Planted dummy fault leaves a narrow code
+===========================================
+
+With the dummy unit's driver tied to VSSA, the array bench still reads a
+weight of 0.045 LSB for the dummy, which its coupling to the switched
+plates lends it. Code 255 then stays a few hundredths of an LSB wide, so
+missing_codes reads 0 while dnl_fold reads -0.95 to -0.97 LSB. The fault
+is aimed at row dnl_fold.
+
+22 Latch strobe past the rising edge under mismatch
+===================================================
+
+The record of the model's linearity (``make model-linearity``) read a DNL
+of 4.7 LSB at the fold in three of 30 mismatch samples at ss_cold, from
+comparator offsets of -8 to -13 mV. A search of the comparator in those
+samples from above and from below disagreed by 8 to 12 mV, and in two of
+them the comparator bench read sign_ok = 0 and no decision time. The
+comparator itself decided correctly in fresh transients. Its strobe came
+0.99 us after CLK fell in sample 18, so the decision landed after the
+rising edge and every search read the decision before it.
+
+The strobe delay ends in an inverter that sees the slow ramp of the RC.
+With minimum devices (0.42 by 0.15 um and 0.84 by 0.15 um) its threshold
+spread the delay with a sigma of 33 ns at ss_cold around 0.90 us, and one
+sample of 30 had no strobe within the half cycle. Devices of 1 um2 (0.5 by
+2 um and 2 by 0.5 um) hold the sigma at 6 to 7 ns at every corner, and a
+sixth resistor segment brings the delay back to 0.85 to 0.88 us over the
+corners (0.89 us at worst over 30 samples at ss_cold). Widening the
+resistors instead changed nothing. No row caught this, because the
+comparator and fold rows run their mismatch samples at tt, where the
+delay is shorter.
