@@ -45,7 +45,7 @@ The table gives the failing case, the fix and the covering test.
      - h_X and h_A within 0.08 %, C_S and the array as two mirrored blocks,
        offset shift with common mode within 0.15 mV.
      - sweep figure fold_gap_lsb, cdac figure fold_step_lsb, row
-       offset_shift; rows dnl_fold and missing_codes are not built yet
+       offset_shift; rows dnl_fold and missing_codes
    * - R4
      - The preamp tail keeps 0.04 V of V_SD at 1.62 V, ss, 0 C with long
        input devices.
@@ -114,8 +114,8 @@ The table gives the failing case, the fix and the covering test.
      - Both offsets are measured in the same mismatch sample and their
        difference is held to 0.15 mV. The model takes the offset at V_REF
        for the MSB and the one near 0 V above the fold.
-     - row offset_shift; the model part is not built yet and is listed
-       in the pending list
+     - row offset_shift; the fold bench feeds the model both offsets of
+       the same sample (rows dnl_fold and missing_codes)
 
 2 Findings on the landed design
 ===============================
@@ -169,7 +169,8 @@ named.
        bottom plates, not from the comparator, so the model must take it
        from the converter.
      - rows comparator_offset and offset_shift (comparator bench); the
-       model's rows, not built yet
+       model takes the sampling error that its cdac deck reads at the
+       full-scale trial off both offsets (row model_agreement)
    * - L4
      - The noise estimate leaves out the top-plate kT/C of bottom-plate
        sampling and the array gain.

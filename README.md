@@ -37,13 +37,16 @@ figure (sweep, supply) and every figure of the cdac and cdac_mismatch
 benches is from transistors with the drawn core extracted (capacitance
 only) and every other block as schematic with junction areas and estimated
 wire loads, the SAR logic in d_cosim. The mirror, comparator and noise
-figures are from the schematic alone. The real-number model is not built.
+figures are from the schematic alone. The model rows come from
+rtl/rdc_model.sv fed from block simulations of the same netlists, the
+logic rows from the RTL in Icarus, and the flow rows from the routed logic.
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit
-e5db298 on 2026-12-23, which ran `signoff run` whole on signoff/rdc.toml
+c6d2553 on 2026-12-24, which ran `signoff run` whole on signoff/rdc.toml
 and signoff/rdc_cdac.toml and ended SIGNOFF OPEN (converter, every failure
 on the pending list) and SIGNOFF PASS (drawn core), exit 0. The commit
-that follows it changes only the documents.
+that follows it adds the datasheet, its plots and the model's linearity
+record, and changes no circuit, bench or logic.
 
 | Row | Limit | Worst, at | Over the corners | View | Status |
 |---|---|---|---|---|---|
@@ -55,11 +58,20 @@ that follows it changes only the documents.
 | mirror_compliance | at most 0.1 % | 0.0152 %, ff_hot | 0.0081 to 0.0152 | schematic | met |
 | comparator_offset | sigma at most 2 mV | 1.35 mV, tt, 30 samples | 1.35 at cm 0.02 and 0.5 V | schematic | met |
 | noise | at most 0.47 mV | 0.268 mV, ss_cold at 70 C | ss_cold only | schematic, .noise estimate | met |
-| systematic | at most 0.1 LSB | 0.082 LSB, ss_cold | 0.030 to 0.082 | extracted core | met |
-| repeat | at most 0.5 LSB | 0.33 LSB, ff_hot | 0.062 to 0.33 | extracted core | met |
+| dnl_fold | at least -0.9 LSB | -0.063 LSB, tt sample 21 | tt, 30 samples | model | met |
+| missing_codes | 0 | 0 | 0 in every sample | model | met |
+| model_agreement | at most 1 LSB | 1 LSB, tt | tt only | model against extracted core | met |
+| model_fit_slow (stretch) | at most 0.5 LSB | 0.9 LSB, ss_cold | ss_cold only | model | unmet, listed |
+| logic_failures | 0 | 0 of 441146 checks | no corner | RTL, Icarus | met |
+| logic_reset_unknowns | 0 | 0 | no corner | RTL, Icarus | met |
+| flow_setup_slack | at least 0 ns | 1896.6 ns | slow and fast | routed logic | met |
+| flow_hold_slack | at least 0 ns | 0.191 ns | slow and fast | routed logic | met |
+| flow_violations | 0 | 0 | | routed logic | met |
+| systematic | at most 0.1 LSB | 0.083 LSB, ss_cold | 0.030 to 0.083 | extracted core | met |
+| repeat | at most 0.5 LSB | 0.31 LSB, ff_hot | 0.061 to 0.31 | extracted core | met |
 | strobe_residual | at most 0.1 LSB | 0.090 LSB, ff_hot | 0.023 to 0.090 | extracted core | met |
 | ref_settling | at most 0.1 LSB | 0.080 LSB, ss_cold | 0.014 to 0.080 | extracted core | met |
-| fold_gap | within 0.2 LSB | -0.005 LSB, tt | -0.002 to -0.005 | extracted core | met |
+| fold_gap | within 0.2 LSB | -0.014 LSB, ss_cold | -0.003 to -0.014 | extracted core | met |
 | fold_step | at most 0.2 LSB | 0.027 LSB, ff_hot | 0.020 to 0.027 | extracted core | met |
 | fold_step_spread | sigma at most 0.22 LSB | 0.0015 LSB, tt, 30 samples | tt only | extracted core | met |
 | fold_step_drawn | at most 0.2 LSB | 0.037 LSB, ff_hot | 0.027 to 0.037 | extracted core alone | met |
@@ -68,34 +80,34 @@ that follows it changes only the documents.
 | tail_headroom_track | at least 0.15 V | 0.068 V, ss_cold | ss_cold only | schematic | unmet, pending |
 | comparator_sign | 1 | 1 at every corner | | schematic | met |
 | offset_shift | at most 0.15 mV | 0.063 mV, tt, 30 samples | | schematic | met |
-| dnl_fold, missing_codes, model_agreement, model_fit_slow | | not built | | | pending |
-| logic_failures, logic_reset_unknowns, flow rows | | not built | | | pending |
 
 Rows systematic to offset_shift are the project's own (signoff/rdc.toml
 and signoff/rdc_cdac.toml); the others are the specification's. The drawn
 core passes DRC (KLayout deck and Magic's full rules) and LVS (682
-devices), is 16641 um2, and its extraction holds 2798 fF of wiring.
-Its three planted faults are caught: two layout slips (a top-plate strap
-run into the dummy ring, caught by LVS, and A's exit run over the array's
-plate buses, caught by fold_step_drawn) and a circuit slip (the latch's
-outputs crossed, caught by comparator_sign).
+devices), and is 16641 um2. Five planted faults are caught: a top-plate
+strap run into the dummy ring (LVS) and A's exit run over the array's
+plate buses (fold_step_drawn) in the layout; the latch's outputs crossed
+(comparator_sign) and the dummy unit's driver tied to VSSA (dnl_fold,
+-0.969 LSB) in the circuits; and COMP read with the wrong sign in the bit
+trials (logic_failures) in the logic.
 
-The run on e5db298 took 18 min 2 s of wall time and 99 CPU-minutes (user
-and system time of `.ci/run`) on 8 cores, within the 180 CPU-minutes that
-a 2-core machine allows in 120 minutes (signoff/rdc.toml 1062 s,
-signoff/rdc_cdac.toml 8 s). One conversion (41 us of transient) took 55 s
-of one core with the schematic core and 62 s with the extracted core, at
-tt with the machine lightly loaded.
+The run on c6d2553 took 23 min 36 s of wall time and 136 CPU-minutes
+(user and system time of `.ci/run`) on 8 cores, within the 180
+CPU-minutes that a 2-core machine allows in 120 minutes (signoff/rdc.toml
+1399 s, of which the planted faults took 355 s, signoff/rdc_cdac.toml 8 s).
+One conversion (43 us of transient) takes about 60 s of one core with the
+extracted core at tt.
 
-Two records were made outside CI, on the circuit of commit 26d65cd, which
-e5db298 leaves unchanged. `make crossings` ran the block benches at six
-crossings of the corners and met every row (doc/crossings.md). `make
-sweep-mismatch` converted the sweep at tt on three fixed-seed mismatch
-samples with the extracted core and met every row of the sweep in each:
-fit_error 0.5 LSB, systematic 0.023, 0.031 and 0.028 LSB, code_error 2.85,
-1.93 and 2.85 LSB (the raw code follows the mismatch of R_REF and of the
-mirror), repeat 0.173, 0.165 and 0.172 LSB, strobe_residual 0.018 to 0.024
-LSB, ref_settling 0.024 to 0.041 LSB and fold_gap -0.013 to 0.003 LSB.
+Records made outside CI are listed here with their runs. `make crossings`
+ran the block benches at six crossings of the corners and met every row
+(doc/crossings.md, on the circuit of commit 26d65cd, which later commits
+leave unchanged). `make sweep-mismatch` converted the sweep at tt on three
+fixed-seed mismatch samples with the extracted core, on commit e5db298,
+before the logic's output registers and reset synchronizer were added,
+and met every row of the sweep in each: fit_error 0.5 LSB, systematic
+0.023, 0.031 and 0.028 LSB, repeat 0.173, 0.165 and 0.172 LSB. `make
+model-linearity` ramps every code on the model at each corner over 30
+mismatch samples (doc/model_linearity.md).
 
 ## 2 Views
 
@@ -111,7 +123,8 @@ The views of each block are listed below. Only rdc_cdac is drawn.
 | rdc_latch | cells/rdc_latch.spice | | benches/comparator.sp |
 | rdc_core | cells/rdc_core.spice | | benches/sweep.sp, benches/supply.sp |
 | rdc_top | cells/rdc_top.spice | | benches/sweep.sp, benches/supply.sp |
-| rdc_sar | rtl/rdc_sar.sv, rtl/rdc_sar_cosim.v | | benches/sweep.sp |
+| rdc_sar | rtl/rdc_sar.sv, rtl/rdc_sar_cosim.v | flow/ (stock OpenROAD flow, built in build/) | benches/sweep.sp, benches/logic/ |
+| rdc_model | rtl/rdc_model.sv (real-number model) | | benches/model/, rdc/model.py |
 
 The drawn core holds C_S and the array as two mirrored blocks of 16 by 16
 units of 2 by 2 um, each in a ring of dummy units, with a grounded met4
@@ -159,19 +172,21 @@ under 0.05 LSB.
 
 ## 4 Use
 
-The project needs ngspice 45 with d_cosim, Verilator, Magic, KLayout's
-Python module (for the layout plot), Python 3 with pytest, the SKY130 PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace.
-Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list,
-`signoff/pending`.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog,
+Magic, OpenROAD with the stock flow (ORFS) in `$FLOW_HOME` and Yosys, the
+SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the
+sign-off command of this workplace. KLayout's Python module and matplotlib
+are needed only to redraw the plots. Only a run of `signoff run` whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine, these two commands do all the set-up. The first runs
 the main job, `.ci/run`, which builds the logic and the layout from source,
 runs the tests, runs `signoff run` on each configuration in `signoff/`
-(signoff/rdc.toml for the converter, signoff/rdc_cdac.toml for the drawn
-core) and prints the pending list and the time of each configuration. The
-second runs the tests of the measurement code.
+(signoff/rdc.toml for the converter, its model, logic and flow,
+signoff/rdc_cdac.toml for the drawn core) and prints the pending list and
+the time of each configuration. The second runs the tests of the
+measurement code.
 
 ```
 bash .ci/run
@@ -181,13 +196,18 @@ make test
 The records too long for CI are make targets. `make crossings` runs the
 block benches at the crossings of transistor, passive, supply and
 temperature corners and writes doc/crossings.md. `make sweep` converts the
-resistor sweep at typical and prints the codes.
+resistor sweep at typical and prints the codes. `make model-linearity`
+ramps every code on the model at each corner over 30 mismatch samples and
+writes doc/model_linearity.md. `make logic` runs the logic bench and the
+reset test alone. The datasheet, doc/datasheet.rst, gives the sequence,
+pins, figures, noise, current and plots.
 
-## 5 Not yet done
+## 5 Open items
 
-The real-number model, its fold and agreement rows, the logic's own bench,
-reset test and flow, the datasheet, and the planted faults of the model and
-of the logic are not built. Of the project's rows only tail_headroom_track
-is unmet (0.068 V at ss_cold, against at least 0.15 V), after three
-attempts that were taken back (Design failures, sections 11 and 16). Each
-stands in `signoff/pending` with its reason.
+Two rows stay unmet, each in `signoff/pending` with its reason.
+tail_headroom_track reads 0.068 V at ss_cold against at least 0.15 V,
+after three attempts that were taken back (Design failures, sections 11
+and 16). The stretch row model_fit_slow reads 0.9 LSB at ss_cold against
+0.5 LSB, which is the quantization of the 11 codes after the endpoint fit.
+The tracking time that keeps single-conversion accuracy with START held
+high (about 45 us) is an estimate and was not simulated.
