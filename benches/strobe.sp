@@ -37,14 +37,21 @@ ccomp  COMP 0 7f
 * Measurements
 * ==============================================================================
 * The second falling edge is measured, so the first cycle's start-up from the
-* operating point is left out.
+* operating point is left out. A strobe that misses the half cycle is printed
+* as 1000 ns, because CLK then rises and resets the latch before it decides.
 .control
 save v(CLK) v(xlatch.clock)
 tran 5n 4u
 let threshold = vdd_run/2
 meas tran clk_fall when v(CLK)=$&threshold fall=2
-meas tran strobe_fall when v(xlatch.clock)=$&threshold fall=2
-let delay_ns = 1e9*(strobe_fall - clk_fall)
+let window = (time gt clk_fall) * (time lt clk_fall + 1u)
+let strobed = vecmax(window * (v(xlatch.clock) lt threshold))
+if strobed gt 0
+  meas tran strobe_fall when v(xlatch.clock)=$&threshold fall=2
+  let delay_ns = 1e9*(strobe_fall - clk_fall)
+else
+  let delay_ns = 1000
+end
 print delay_ns
 .endc
 

@@ -10,25 +10,20 @@
 * The latch evaluates only in the last part of the low half of CLK. With the
 * drawn array's plate parasitics, REF settles from the bit-7 step with about
 * 250 ns at ss_cold and stands 1.3 LSB off at 1 us, so the fall of the latch
-* clock is delayed by an RC of 1050 kOhm into 1.19 pF, 0.85 to 0.88 us over
-* the corners, which leaves 0.12 us for the decision before CLK rises. Its
-* rise, which resets the latch, is not delayed. The inverter that ends the
-* delay sees a slow ramp, so its threshold sets the delay's spread: with
-* minimum devices it moved the strobe by 33 ns (sigma) at ss_cold and put it
-* past the rising edge in some mismatch samples. Devices of 1 um2 hold the
-* sigma near 7 ns.
+* clock is delayed by an RC of 875 kOhm into 1.19 pF, 0.73 to 0.90 us over
+* the corners, which leaves 0.1 us for the decision before CLK rises. Its
+* rise, which resets the latch, is not delayed.
 xstrobe_pull_p  strobe_mid  CLK         VDDA        VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xstrobe_r1      strobe_mid  strobe_r1   VSSA  sky130_fd_pr__res_high_po_0p35  l=175  $ 175 kOhm a segment
 xstrobe_r2      strobe_r1   strobe_r2   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
 xstrobe_r3      strobe_r2   strobe_r3   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
 xstrobe_r4      strobe_r3   strobe_r4   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xstrobe_r5      strobe_r4   strobe_r5   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xstrobe_r6      strobe_r5   strobe_rc   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
+xstrobe_r5      strobe_r4   strobe_rc   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
 xstrobe_pull_n  strobe_rc   CLK         VSSA        VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ fast reset when CLK rises
 xstrobe_cap1    strobe_rc   VDDA        strobe_rc   VSSA  sky130_fd_pr__nfet_01v8  w=8     l=9     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ inverted below 1 V, 0.60 pF
 xstrobe_cap2    strobe_rc   VDDA        strobe_rc   VSSA  sky130_fd_pr__nfet_01v8  w=8     l=9     ad=2.32    as=2.32    pd=16.58  ps=16.58
-xstrobe_inv_n   strobe_b    strobe_rc   VSSA        VSSA  sky130_fd_pr__nfet_01v8  w=0.5   l=2     ad=0.145   as=0.145   pd=1.58   ps=1.58   $ 1 um2 a device, for the threshold's mismatch
-xstrobe_inv_p   strobe_b    strobe_rc   VDDA        VDDA  sky130_fd_pr__pfet_01v8  w=2     l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xstrobe_inv_n   strobe_b    strobe_rc   VSSA        VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xstrobe_inv_p   strobe_b    strobe_rc   VDDA        VDDA  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
 * ------------------------------------------------------------------------------
 * Clock buffer

@@ -55,8 +55,9 @@ Capacitance across R_SEN                 20                        pF
 ================================
 
 Every control line changes on a rising edge of CLK. The comparator decides
-while CLK is low, holds its decision in the SR latch, and the logic reads it on
-the next rising edge. A conversion occupies the 20 cycles (40 us) of the table
+while CLK is low, at a strobe of its own 0.73 to 0.90 us after CLK falls, so
+that REF and the residue have settled, holds its decision in the SR latch, and
+the logic reads it on the next rising edge. A conversion occupies the 20 cycles (40 us) of the table
 below. Cycle 0 is the idle cycle that ends on the edge that sees START, and
 with START held high a new code comes every 20 cycles.
 

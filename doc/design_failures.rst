@@ -350,25 +350,43 @@ plates lends it. Code 255 then stays a few hundredths of an LSB wide, so
 missing_codes reads 0 while dnl_fold reads -0.95 to -0.97 LSB. The fault
 is aimed at row dnl_fold.
 
-22 Latch strobe past the rising edge under mismatch
-===================================================
+22 Latch strobe past the rising edge under mismatch (open)
+==========================================================
 
 The record of the model's linearity (``make model-linearity``) read a DNL
 of 4.7 LSB at the fold in three of 30 mismatch samples at ss_cold, from
 comparator offsets of -8 to -13 mV. A search of the comparator in those
 samples from above and from below disagreed by 8 to 12 mV, and in two of
-them the comparator bench read sign_ok = 0 and no decision time. The
-comparator itself decided correctly in fresh transients. Its strobe came
-0.99 us after CLK fell in sample 18, so the decision landed after the
-rising edge and every search read the decision before it.
+them (samples 18 and 27) the comparator bench read sign_ok = 0 and no
+decision time. The comparator decided correctly in short transients of
+its own. Its strobe came 0.99 us after CLK fell in sample 18, so the
+decision landed after the rising edge and every search read the decision
+before it.
 
 The strobe delay ends in an inverter that sees the slow ramp of the RC.
 With minimum devices (0.42 by 0.15 um and 0.84 by 0.15 um) its threshold
-spread the delay with a sigma of 33 ns at ss_cold around 0.90 us, and one
-sample of 30 had no strobe within the half cycle. Devices of 1 um2 (0.5 by
-2 um and 2 by 0.5 um) hold the sigma at 6 to 7 ns at every corner, and a
-sixth resistor segment brings the delay back to 0.85 to 0.88 us over the
-corners (0.89 us at worst over 30 samples at ss_cold). Widening the
-resistors instead changed nothing. No row caught this, because the
-comparator and fold rows run their mismatch samples at tt, where the
-delay is shorter.
+spreads the delay with a sigma of 33 to 38 ns around 0.90 us at ss_cold,
+and sample 14 of 30 has no strobe within the half cycle. Row strobe_delay
+(strobe bench, 30 samples at every corner) now reads this, and stays
+unmet. Widening the resistors changed nothing. Two attempts were run and
+taken back:
+
+- Inverter of 0.5 by 2 um and 2 by 0.5 um with a sixth resistor segment:
+  sigma 6 to 7 ns, delay 0.85 to 0.88 us over the corners and 0.89 us at
+  worst over 30 samples at ss_cold. A comparator run over 30 samples at
+  ss_cold then read an offset sigma of 1.37 mV, sign_ok = 1 and
+  offset_shift at most 0.016 mV in every sample. The whole CI run on
+  commit 27feaee met every other row but offset_shift at tt, which read
+  0.86 mV in sample 13 (four samples outside 0.15 mV): there the searches
+  from above and below disagreed by up to 1.7 mV, while short transients
+  of the same sample found one threshold near 0.3 mV.
+- Inverter of 0.84 by 0.3 um and 1.68 by 0.3 um with a sixth segment of
+  210 kOhm: sigma 10 to 15 ns, delay 0.84, 0.90 and 0.78 us (tt, ss_cold,
+  ff_hot) and 0.92 us at worst at ss_cold. The comparator bench at tt over
+  30 samples read offset_shift 0.78 mV (three samples outside).
+
+The searches of the comparator bench run 60 decisions in one transient, so
+some state that lasts many cycles follows the decisions once the strobe
+moves by 20 to 40 ns at tt. It was not found. The latch keeps its minimum
+inverter, and the converter can miss a decision at ss_cold in a few
+mismatch samples of 30.
