@@ -124,7 +124,7 @@ external sink must have.
 =============
 
 Every figure below comes from one run of ``.ci/run`` on a fresh clone of
-commit c6d2553 on 2026-12-24, which ran ``signoff run`` whole on
+commit c686f8c on 2026-12-24, which ran ``signoff run`` whole on
 signoff/rdc.toml (SIGNOFF OPEN, every failure on the pending list) and
 signoff/rdc_cdac.toml (SIGNOFF PASS). The three corners are tt (1.8 V, 25 C),
 ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C,
@@ -188,6 +188,8 @@ tail_headroom_track    at least 0.15 V    0.068 V at ss_cold          schematic 
 comparator_sign        1                  1, 1, 1                     schematic           met
 offset_shift           at most 0.15 mV    0.063 mV, worst of 30       schematic           met
                                           samples at tt
+strobe_delay           at most 950 ns     1000 ns (no strobe),        schematic           unmet
+                                          ss_cold sample 14 of 30
 =====================  =================  ==========================  ==================  ==========
 
 Rows systematic, repeat and fold_gap read the code extended by the residue left
@@ -279,8 +281,14 @@ transistor sweep reads the same 0.9 LSB there.
 The fold bench converts a ramp from code 192 to 320 in steps of 1/64 LSB on the
 noiseless model of each of 30 mismatch samples and reads the DNL of codes 255
 and 256, so the DNL is resolved in steps of 1/64 LSB. The comparator offsets
-that feed it are found to 62.5 uV (0.04 LSB). The record of the full-code ramp at each corner over 30 samples is
-``make model-linearity`` (doc/model_linearity.md).
+that feed it are found to 62.5 uV (0.04 LSB).
+
+The record ``make model-linearity`` (doc/model_linearity.md, on commit
+c6d2553, whose circuit c686f8c keeps) ramped every code of the model over 30
+mismatch samples at each corner. At tt and ff_hot the worst DNL was 0.11 LSB
+and the worst INL 0.08 LSB, with no missing code. At ss_cold three samples read
+a DNL of 4.7 LSB at the fold, because the latch strobed too late in those
+samples for the comparator search that feeds the model (section 11).
 
 9 Logic
 =======
@@ -342,4 +350,12 @@ tail_headroom_track    0.068 V at ss_cold against at least 0.15 V. The pfet_01v8
                        taken back (Design failures, sections 11 and 16).
 model_fit_slow         0.9 LSB at ss_cold against the stretch goal of 0.5 LSB,
                        from the quantization of the 11 codes (section 8).
+strobe_delay           The latch's strobe comes 0.73 to 0.90 us after CLK falls,
+                       set by an RC that ends in a minimum-size inverter. Its
+                       threshold spreads the delay with a sigma of 38 ns at
+                       ss_cold, and one mismatch sample of 30 has no strobe
+                       before CLK rises, so the converter can miss a decision
+                       there. Larger inverters met the row but moved
+                       offset_shift at tt out of its limit (Design failures,
+                       section 22).
 =====================  =============================================================

@@ -42,11 +42,9 @@ rtl/rdc_model.sv fed from block simulations of the same netlists, the
 logic rows from the RTL in Icarus, and the flow rows from the routed logic.
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit
-c6d2553 on 2026-12-24, which ran `signoff run` whole on signoff/rdc.toml
+c686f8c on 2026-12-24, which ran `signoff run` whole on signoff/rdc.toml
 and signoff/rdc_cdac.toml and ended SIGNOFF OPEN (converter, every failure
-on the pending list) and SIGNOFF PASS (drawn core), exit 0. The commit
-that follows it adds the datasheet, its plots and the model's linearity
-record, and changes no circuit, bench or logic.
+on the pending list) and SIGNOFF PASS (drawn core), exit 0.
 
 | Row | Limit | Worst, at | Over the corners | View | Status |
 |---|---|---|---|---|---|
@@ -80,8 +78,9 @@ record, and changes no circuit, bench or logic.
 | tail_headroom_track | at least 0.15 V | 0.068 V, ss_cold | ss_cold only | schematic | unmet, pending |
 | comparator_sign | 1 | 1 at every corner | | schematic | met |
 | offset_shift | at most 0.15 mV | 0.063 mV, tt, 30 samples | | schematic | met |
+| strobe_delay | at most 950 ns | 1000 ns (no strobe in the half cycle), ss_cold sample 14 | 686 to 1000 over 90 samples | schematic | unmet, pending |
 
-Rows systematic to offset_shift are the project's own (signoff/rdc.toml
+Rows systematic to strobe_delay are the project's own (signoff/rdc.toml
 and signoff/rdc_cdac.toml); the others are the specification's. The drawn
 core passes DRC (KLayout deck and Magic's full rules) and LVS (682
 devices), and is 16641 um2. Five planted faults are caught: a top-plate
@@ -91,10 +90,10 @@ plate buses (fold_step_drawn) in the layout; the latch's outputs crossed
 -0.969 LSB) in the circuits; and COMP read with the wrong sign in the bit
 trials (logic_failures) in the logic.
 
-The run on c6d2553 took 23 min 36 s of wall time and 136 CPU-minutes
+The run on c686f8c took 21 min 19 s of wall time and 124 CPU-minutes
 (user and system time of `.ci/run`) on 8 cores, within the 180
 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/rdc.toml
-1399 s, of which the planted faults took 355 s, signoff/rdc_cdac.toml 8 s).
+1260 s, of which the planted faults took 336 s, signoff/rdc_cdac.toml 8 s).
 One conversion (43 us of transient) takes about 60 s of one core with the
 extracted core at tt.
 
@@ -106,8 +105,13 @@ fixed-seed mismatch samples with the extracted core, on commit e5db298,
 before the logic's output registers and reset synchronizer were added,
 and met every row of the sweep in each: fit_error 0.5 LSB, systematic
 0.023, 0.031 and 0.028 LSB, repeat 0.173, 0.165 and 0.172 LSB. `make
-model-linearity` ramps every code on the model at each corner over 30
-mismatch samples (doc/model_linearity.md).
+model-linearity` ramped every code on the model at each corner over 30
+mismatch samples on commit c6d2553, whose circuit c686f8c keeps
+(doc/model_linearity.md). It met every sample at tt and ff_hot (worst DNL
+0.11 LSB, worst INL 0.08 LSB, no missing code), but at ss_cold three
+samples read a DNL of 4.7 LSB at the fold, because the latch's strobe
+came too late in those samples for the comparator search that feeds the
+model (Design failures, section 22, and row strobe_delay).
 
 ## 2 Views
 
@@ -204,10 +208,15 @@ pins, figures, noise, current and plots.
 
 ## 5 Open items
 
-Two rows stay unmet, each in `signoff/pending` with its reason.
+Three rows stay unmet, each in `signoff/pending` with its reason.
 tail_headroom_track reads 0.068 V at ss_cold against at least 0.15 V,
 after three attempts that were taken back (Design failures, sections 11
-and 16). The stretch row model_fit_slow reads 0.9 LSB at ss_cold against
+and 16). strobe_delay reads 1000 ns at ss_cold, where one mismatch sample
+of 30 has no latch strobe before CLK rises and two more come within
+60 ns of it, so the converter can miss a decision there. Two attempts with
+a larger inverter at the end of the strobe delay met the row but moved
+offset_shift at tt out of its limit, and were taken back (Design
+failures, section 22). The stretch row model_fit_slow reads 0.9 LSB at ss_cold against
 0.5 LSB, which is the quantization of the 11 codes after the endpoint fit.
 The tracking time that keeps single-conversion accuracy with START held
 high (about 45 us) is an estimate and was not simulated.
