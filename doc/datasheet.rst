@@ -258,7 +258,7 @@ weights             weight0 to weight7 and weight_dummy, from pairs of    benche
 offsets             offset_msb and offset_fold, from offset searches at   benches/model/comparator.sp
                     common mode V_REF and 0.02 V, less the sampling
                     error read by the cdac deck
-noise_sigma         .noise estimate, as in section 6                      benches/model/noise.sp
+noise_sigma         .noise estimate, as in section 6                      benches/noise.sp
 ==================  ====================================================  ==========================
 
 The comparator bench finds no systematic offset, but the converter's residue

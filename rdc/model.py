@@ -130,6 +130,25 @@ def simulate(deck, folder, variables, settings=()):
     return log
 
 
+def bench_deck(source, folder, title, end):
+    """A plain bench deck of the project, written into folder with the header
+    and netlist that signoff gives a command, and echoing end before .endc.
+
+    folder must not be the one the deck runs in: ngspice reads a .spiceinit
+    beside the deck in place of signoff's own, which sets the kit's
+    compatibility mode."""
+    lines = Path(source).read_text().splitlines()
+    closing = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(closing) != 1:
+        raise ModelError(f"{source}: {len(closing)} .endc lines, not one")
+    lines.insert(closing[0], f'echo "{end}"')
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / Path(source).name
+    deck.write_text("\n".join([title, ".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
+                              + lines) + "\n")
+    return deck
+
+
 # ------------------------------------------------------------------------------
 # Block figures
 # ------------------------------------------------------------------------------
@@ -148,9 +167,11 @@ def block_figures(folder, variables, with_noise):
                  [f".param cm_msb = {blocks['mirror']['v_ref']:.9g}"]),
         COMPARATOR_FIGURES, "comparator end")
     if with_noise:
-        blocks["noise"] = read_figures(
-            simulate(DECKS / "noise.sp", folder / "noise", variables),
-            NOISE_FIGURES, "noise end")
+        # The noise row's own deck, so that the model's sigma is its estimate
+        deck = bench_deck(ROOT / "benches" / "noise.sp", folder / "noise" / "deck",
+                          "rdc noise estimate for the model", "noise end")
+        blocks["noise"] = read_figures(simulate(deck, folder / "noise", variables),
+                                       NOISE_FIGURES, "noise end")
     return blocks
 
 

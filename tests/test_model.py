@@ -95,6 +95,23 @@ def test_figure_given_twice_fails(tmp_path):
         model.read_figures(path, model.MIRROR_FIGURES, "mirror end")
 
 
+def test_bench_deck_adds_header_netlist_and_end(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("* title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    deck = model.bench_deck(source, tmp_path / "run", "probe deck", "probe end")
+    assert deck.read_text().splitlines() == [
+        "probe deck", ".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST",
+        "* title", "r1 a 0 1k", ".control", "op", 'echo "probe end"', ".endc", ".end"]
+
+
+@pytest.mark.parametrize("control", ["", ".control\n.endc\n.control\n.endc\n"])
+def test_bench_deck_needs_one_control_block(tmp_path, control):
+    source = tmp_path / "bench.sp"
+    source.write_text("* title\n" + control + ".end\n")
+    with pytest.raises(ModelError, match=".endc"):
+        model.bench_deck(source, tmp_path / "run", "probe deck", "probe end")
+
+
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
