@@ -147,6 +147,22 @@ let lsb = full_scale/256
 let fold_step = (residue[599] - residue[799])/lsb
 echo "fold_step_lsb = $&fold_step"
 
+* Shift of A as B drops and swing of X over the full scale, both against
+* REF at the end of the full-scale trial, where B and every bottom plate of
+* the array stand on it. They are 1/(1 + h_A) and 1/(1 + h_X).
+let reference = v(ref)[599]
+let a_shift_ratio = (v(a)[599] - v(a)[799])/reference
+let x_swing_ratio = full_scale/reference
+echo "a_shift_ratio = $&a_shift_ratio"
+echo "x_swing_ratio = $&x_swing_ratio"
+
+* Residue of the full-scale trial against (V_SEN - V_REF)/(1 + h_X), with
+* V_SEN as sampled 10 ns before the hold. The difference comes from the charge
+* that the hold leaves on A and X, which the model lacks.
+let sampled = v(sen)[199]
+let sampling_error = residue[599] - (sampled - reference)*x_swing_ratio
+echo "sampling_error_v = $&sampling_error"
+
 * Excess of each bit over its lower bits and the dummy, bit 7 first
 let excess = vector(8)
 let index = 0

@@ -250,9 +250,9 @@ run folder.
 Figures             Taken from                                            Deck
 ==================  ====================================================  ==========================
 i_sen i_ref r_ref   mirror with R_REF, at the operating point             benches/model/mirror.sp
-h_a h_x             shift of A when B drops and swing of X at full        benches/model/cdac.sp
+h_a h_x             shift of A when B drops and swing of X at full        benches/cdac_mismatch.sp
                     scale, against REF, extracted core
-weights             weight0 to weight7 and weight_dummy, from pairs of    benches/model/cdac.sp
+weights             weight0 to weight7 and weight_dummy, from pairs of    benches/cdac_mismatch.sp
                     codes that put X at nearly the same level,
                     extracted core
 offsets             offset_msb and offset_fold, from offset searches at   benches/model/comparator.sp

@@ -131,8 +131,9 @@ def simulate(deck, folder, variables, settings=()):
 
 
 def bench_deck(source, folder, title, end):
-    """A plain bench deck of the project, written into folder with the header
-    and netlist that signoff gives a command, and echoing end before .endc.
+    """A plain bench deck of the project, written into folder under a title of
+    its own, with the header and netlist that signoff gives a command, and
+    echoing end before .endc.
 
     folder must not be the one the deck runs in: ngspice reads a .spiceinit
     beside the deck in place of signoff's own, which sets the kit's
@@ -144,8 +145,9 @@ def bench_deck(source, folder, title, end):
     lines.insert(closing[0], f'echo "{end}"')
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / Path(source).name
+    # The first line of a deck is its title, never part of the netlist
     deck.write_text("\n".join([title, ".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
-                              + lines) + "\n")
+                              + lines[1:]) + "\n")
     return deck
 
 
@@ -159,15 +161,16 @@ def block_figures(folder, variables, with_noise):
     blocks["mirror"] = read_figures(
         simulate(DECKS / "mirror.sp", folder / "mirror", variables),
         MIRROR_FIGURES, "mirror end")
-    blocks["cdac"] = read_figures(
-        simulate(DECKS / "cdac.sp", folder / "cdac", variables),
-        CDAC_FIGURES, "cdac end")
+    # The array and noise figures come from the rows' own benches
+    deck = bench_deck(ROOT / "benches" / "cdac_mismatch.sp", folder / "cdac" / "deck",
+                      "rdc_cdac figures for the model", "cdac end")
+    blocks["cdac"] = read_figures(simulate(deck, folder / "cdac", variables),
+                                  CDAC_FIGURES, "cdac end")
     blocks["comparator"] = read_figures(
         simulate(DECKS / "comparator.sp", folder / "comparator", variables,
                  [f".param cm_msb = {blocks['mirror']['v_ref']:.9g}"]),
         COMPARATOR_FIGURES, "comparator end")
     if with_noise:
-        # The noise row's own deck, so that the model's sigma is its estimate
         deck = bench_deck(ROOT / "benches" / "noise.sp", folder / "noise" / "deck",
                           "rdc noise estimate for the model", "noise end")
         blocks["noise"] = read_figures(simulate(deck, folder / "noise", variables),

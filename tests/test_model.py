@@ -97,11 +97,11 @@ def test_figure_given_twice_fails(tmp_path):
 
 def test_bench_deck_adds_header_netlist_and_end(tmp_path):
     source = tmp_path / "bench.sp"
-    source.write_text("* title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    source.write_text("bench title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     deck = model.bench_deck(source, tmp_path / "run", "probe deck", "probe end")
     assert deck.read_text().splitlines() == [
         "probe deck", ".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST",
-        "* title", "r1 a 0 1k", ".control", "op", 'echo "probe end"', ".endc", ".end"]
+        "r1 a 0 1k", ".control", "op", 'echo "probe end"', ".endc", ".end"]
 
 
 @pytest.mark.parametrize("control", ["", ".control\n.endc\n.control\n.endc\n"])
