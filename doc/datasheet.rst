@@ -124,7 +124,7 @@ external sink must have.
 =============
 
 Every figure below comes from one run of ``.ci/run`` on a fresh clone of
-commit c686f8c on 2026-12-24, which ran ``signoff run`` whole on
+commit 8366365 on 2026-12-24, which ran ``signoff run`` whole on
 signoff/rdc.toml (SIGNOFF OPEN, every failure on the pending list) and
 signoff/rdc_cdac.toml (SIGNOFF PASS). The three corners are tt (1.8 V, 25 C),
 ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C,
@@ -284,7 +284,7 @@ and 256, so the DNL is resolved in steps of 1/64 LSB. The comparator offsets
 that feed it are found to 62.5 uV (0.04 LSB).
 
 The record ``make model-linearity`` (doc/model_linearity.md, on commit
-c6d2553, whose circuit c686f8c keeps) ramped every code of the model over 30
+c6d2553, whose circuit 8366365 keeps) ramped every code of the model over 30
 mismatch samples at each corner. At tt and ff_hot the worst DNL was 0.11 LSB
 and the worst INL 0.08 LSB, with no missing code. At ss_cold three samples read
 a DNL of 4.7 LSB at the fold, because the latch strobed too late in those

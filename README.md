@@ -42,7 +42,7 @@ rtl/rdc_model.sv fed from block simulations of the same netlists, the
 logic rows from the RTL in Icarus, and the flow rows from the routed logic.
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit
-c686f8c on 2026-12-24, which ran `signoff run` whole on signoff/rdc.toml
+8366365 on 2026-12-24, which ran `signoff run` whole on signoff/rdc.toml
 and signoff/rdc_cdac.toml and ended SIGNOFF OPEN (converter, every failure
 on the pending list) and SIGNOFF PASS (drawn core), exit 0.
 
@@ -90,10 +90,10 @@ plate buses (fold_step_drawn) in the layout; the latch's outputs crossed
 -0.969 LSB) in the circuits; and COMP read with the wrong sign in the bit
 trials (logic_failures) in the logic.
 
-The run on c686f8c took 21 min 19 s of wall time and 124 CPU-minutes
+The run on 8366365 took 21 min 48 s of wall time and 126 CPU-minutes
 (user and system time of `.ci/run`) on 8 cores, within the 180
 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/rdc.toml
-1260 s, of which the planted faults took 336 s, signoff/rdc_cdac.toml 8 s).
+1290 s, of which the planted faults took 338 s, signoff/rdc_cdac.toml 8 s).
 One conversion (43 us of transient) takes about 60 s of one core with the
 extracted core at tt.
 
@@ -106,7 +106,7 @@ before the logic's output registers and reset synchronizer were added,
 and met every row of the sweep in each: fit_error 0.5 LSB, systematic
 0.023, 0.031 and 0.028 LSB, repeat 0.173, 0.165 and 0.172 LSB. `make
 model-linearity` ramped every code on the model at each corner over 30
-mismatch samples on commit c6d2553, whose circuit c686f8c keeps
+mismatch samples on commit c6d2553, whose circuit 8366365 keeps
 (doc/model_linearity.md). It met every sample at tt and ff_hot (worst DNL
 0.11 LSB, worst INL 0.08 LSB, no missing code), but at ss_cold three
 samples read a DNL of 4.7 LSB at the fold, because the latch's strobe
