@@ -10,6 +10,7 @@
 .param tclk   = 2u
 .param tedge  = 100p
 .param tstart = 6.5u
+.param duty   = 0.5
 
 * ==============================================================================
 * Supplies and bias
@@ -39,10 +40,10 @@ csen   SEN 0 20p
 * Clock, reset and start
 * ==============================================================================
 
-* Rising edges at 1, 3, 5 us. RST_N rises at 0.5 us and the logic's reset
-* synchronizer lets go after the edge at 3 us, so the first edge that sees
-* START is at 5 us.
-vclk   clk_src 0 pulse(0 {vddd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+* Rising edges at 1, 3, 5 us, high for duty times the period. RST_N rises at
+* 0.5 us and the logic's reset synchronizer lets go after the edge at 3 us,
+* so the first edge that sees START is at 5 us.
+vclk   clk_src 0 pulse(0 {vddd} {tclk/2} {tedge} {tedge} {tclk*duty-tedge} {tclk})
 rclk   clk_src CLK 100
 vrst   rst_src 0 pwl(0 0 0.5u 0 {0.5u+tedge} {vddd})
 rrst   rst_src RST_N 100

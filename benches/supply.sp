@@ -27,13 +27,13 @@ rdc supply change
 * ==============================================================================
 
 * VDDA and VDDD move together. State s of the architecture's table starts at
-* 5 us + 2 us (s + 4), because the logic tracks for nine cycles. Each
+* 5 us + 2 us (s + 4), because the logic tracks for nine cycles, and is
+* decided as CLK rises at its end. Each
 * supply gets its own transient from a DC operating point in track, and
 * rdc.supply turns the records into figures.
 
 .control
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref)
-+ v(xtop.xcore.xlatch.clock)
 + v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1)
 + v(CODE0)
 
@@ -51,13 +51,8 @@ foreach supply 1.62 1.98
   let vref0 = v(xtop.xcore.ref)[0]
   let sen0 = v(sen)[0]
 
-  * The latch decides a set delay after CLK falls; the delay is taken at the
-  * MSB strobe, as in the sweep
-  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=23.5u
-  let strobe_delay = floor((strobe_time - 24u) / 10n + 1e-6)
-
-  * CODE read 1 us into state 14, residues of the last two trials at
-  * their strobes (CLK falls at samples 3800 and 4000)
+  * CODE read 1 us into state 14, residues of the last two trials 10 ns
+  * before CLK rises to decide them (samples 3900 and 4100)
   let code = 0
   let weight = 256
   foreach pin code8 code7 code6 code5 code4 code3 code2 code1 code0
@@ -67,11 +62,9 @@ foreach supply 1.62 1.98
     end
     let weight = weight / 2
   end
-  let bit1_strobe = 3799 + strobe_delay
-  let bit0_strobe = 3999 + strobe_delay
   let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
-  let residue_bit1 = residue[bit1_strobe]
-  let residue_bit0 = residue[bit0_strobe]
+  let residue_bit1 = residue[3899]
+  let residue_bit0 = residue[4099]
   echo "rdc supply $supply $&code $&residue_bit1 $&residue_bit0 $&vref0 $&sen0 $&track_a $&track_x"
   destroy all
 end

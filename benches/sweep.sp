@@ -29,12 +29,13 @@ rdc resistor sweep
 * Every point is its own transient from a DC operating point in track. The
 * records "rdc ..." are turned into figures by rdc.sweep. The logic tracks
 * for nine cycles, five more than the four of the architecture's table, so
-* state s of that table starts at 5 us + 2 us (s + 4), CLK falls 1 us later
-* and the latch strobes a set delay after that. A conversion takes 40 us.
+* state s of that table starts at 5 us + 2 us (s + 4). The latch decides as
+* CLK rises at the end of the state, and the logic registers COMP on CLK_SAR,
+* t_d later. A conversion takes 40 us.
 
 .control
-save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref) i(vdda)
-+ v(xtop.xcore.xlatch.clock)
+save v(SEN) v(VDDD) v(CLK) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref) i(vdda)
++ v(xtop.clk_sar_b) v(xtop.comp_b) v(xtop.xcore.xlatch.set_n) v(xtop.xcore.xlatch.clear_n)
 + v(DONE) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2)
 + v(CODE1) v(CODE0)
 
@@ -57,39 +58,36 @@ destroy all
 * ------------------------------------------------------------------------------
 * Conversions
 * ------------------------------------------------------------------------------
-* Runs 1 to 11 are the sweep, 12 and 13 the fold points, and run 14 holds
-* START high at 700 kOhm for two conversions back to back. Waveforms are
-* linearized on a 10 ns grid, so sample n is at n times 10 ns.
+* Runs 1 to 11 are the sweep, 12 and 13 the fold points, run 14 holds START
+* high at 700 kOhm for two conversions back to back, and runs 15 and 16
+* convert 450 kOhm with CLK high for 35 % and 65 % of its period. Waveforms
+* are linearized on a 10 ns grid, so sample n is at n times 10 ns.
 
-set points = ( 200k 250k 300k 350k 400k 450k 500k 550k 600k 650k 700k $rlow $rhigh 700k )
-foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+set points = ( 200k 250k 300k 350k 400k 450k 500k 550k 600k 650k 700k $rlow $rhigh 700k 450k 450k )
+set duties = ( 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.35 0.65 )
+foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   set rs = $points[$run]
-  if $run lt 14
-    set conversions = 1
-    alterparam tstart = 6.5u
-  else
+  set duty = $duties[$run]
+  if $run eq 14
     set conversions = 2
     alterparam tstart = 100u
+  else
+    set conversions = 1
+    alterparam tstart = 6.5u
   end
   alterparam rsen = $rs
+  alterparam duty = $duty
   reset
   let tstop = 3u + 40u * $conversions
   tran 10n $&tstop
   linearize
 
   let vth = v(vddd)[0] / 2
-
-  * The latch decides when its own clock falls, a set delay after CLK falls.
-  * The delay is taken at the MSB strobe and held for every later trial.
-  meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=23.5u
-  let strobe_delay = floor((strobe_time - 24u) / 10n + 1e-6)
-  let strobe_seconds = strobe_delay * 10n
-
   let track_a = abs(v(xtop.xcore.a)[0] - v(sen)[0])
   let track_x = abs(v(xtop.xcore.x)[0] - v(sen)[0])
   let vref0 = v(xtop.xcore.ref)[0]
   let sen0 = v(sen)[0]
-  echo "rdc run $run rsen $rs conversions $conversions vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x strobe $&strobe_seconds"
+  echo "rdc run $run rsen $rs conversions $conversions duty $duty vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x"
   let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
   let reference = v(xtop.xcore.ref)
 
@@ -110,18 +108,33 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     end
     echo "rdc code $run $&conversion $&code"
 
-    * Residue 400 ns, 200 ns and 10 ns before the strobe, REF at the strobe.
-    * The end of the cycle is no reference for settling, because the latch
-    * has decided 0.1 to 0.27 us before it and its kick is still on A and X.
+    * Residue 400 ns, 200 ns and 10 ns before CLK rises, and REF 10 ns
+    * before. At the CLK_SAR edge that registers COMP, exactly one of the
+    * latch's set and clear lines must be low and COMP, at the logic's
+    * buffer, must agree with it.
     let state = 5
     while state le 13
-      let strobe = base + 200 * (state - 1) + 100 + strobe_delay - 1
-      let at_strobe = residue[strobe]
-      let early = residue[strobe - 40]
-      let middle = residue[strobe - 20]
-      echo "rdc residue $run $&conversion $&state $&early $&middle $&at_strobe"
-      let ref_strobe = reference[strobe]
-      echo "rdc reference $run $&conversion $&state $&ref_strobe"
+      let clock_sample = base + 200 * state
+      let decision = clock_sample - 1
+      let at_decision = residue[decision]
+      let early = residue[decision - 40]
+      let middle = residue[decision - 20]
+      echo "rdc residue $run $&conversion $&state $&early $&middle $&at_decision"
+      let ref_decision = reference[decision]
+      echo "rdc reference $run $&conversion $&state $&ref_decision"
+
+      * A measure whose td lies just before the crossing reads nonsense on
+      * the linearized grid, so both start 50 ns before the edge.
+      let search_from = (clock_sample - 5) * 10n
+      meas tran clk_edge when v(clk)=$&vth rise=1 td=$&search_from
+      meas tran sar_edge when v(xtop.clk_sar_b)=$&vth rise=1 td=$&search_from
+      let delay = sar_edge - clk_edge
+      let registered = floor(sar_edge / 10n + 1e-6)
+      let set_low = v(xtop.xcore.xlatch.set_n)[registered] lt vth
+      let clear_low = v(xtop.xcore.xlatch.clear_n)[registered] lt vth
+      let comp_high = v(xtop.comp_b)[registered] gt vth
+      let decided = ((set_low + clear_low) eq 1) & (comp_high eq set_low)
+      echo "rdc trial $run $&conversion $&state $&delay $&decided"
       let state = state + 1
     end
     let conversion = conversion + 1

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt rdc_core VDDA VSSA IBIAS SEN CLK TRK HOLD FOLD
-+ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DUM COMP
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DUM COMP CLK_SAR
 
 * ------------------------------------------------------------------------------
 * Bias and reference
@@ -31,7 +31,7 @@ xcdac    VDDA VSSA SEN REF A X top_on top_off b_ref_on b_ref_off b_vss_on sen_on
 * ------------------------------------------------------------------------------
 
 xpreamp  VDDA VSSA PTAIL A X OUTP OUTN    rdc_preamp
-xlatch   VDDA VSSA CLK OUTP OUTN COMP     rdc_latch
+xlatch   VDDA VSSA CLK OUTP OUTN COMP CLK_SAR  rdc_latch
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

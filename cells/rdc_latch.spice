@@ -2,38 +2,36 @@
 * rdc_latch.spice : PMOS StrongARM latch and NAND SR latch
 * ==============================================================================
 
-.subckt rdc_latch VDDA VSSA CLK INP INN COMP
+.subckt rdc_latch VDDA VSSA CLK INP INN COMP CLK_SAR
 
 * ------------------------------------------------------------------------------
-* Late strobe
+* Latch clock
 * ------------------------------------------------------------------------------
-* The latch evaluates only in the last part of the low half of CLK. With the
-* drawn array's plate parasitics, REF settles from the bit-7 step with about
-* 250 ns at ss_cold and stands 1.3 LSB off at 1 us, so the fall of the latch
-* clock is delayed by an RC of 875 kOhm into 1.19 pF, 0.73 to 0.90 us over
-* the corners, which leaves 0.1 us for the decision before CLK rises. Its
-* rise, which resets the latch, is not delayed.
-xstrobe_pull_p  strobe_mid  CLK         VDDA        VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xstrobe_r1      strobe_mid  strobe_r1   VSSA  sky130_fd_pr__res_high_po_0p35  l=175  $ 175 kOhm a segment
-xstrobe_r2      strobe_r1   strobe_r2   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xstrobe_r3      strobe_r2   strobe_r3   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xstrobe_r4      strobe_r3   strobe_r4   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xstrobe_r5      strobe_r4   strobe_rc   VSSA  sky130_fd_pr__res_high_po_0p35  l=175
-xstrobe_pull_n  strobe_rc   CLK         VSSA        VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ fast reset when CLK rises
-xstrobe_cap1    strobe_rc   VDDA        strobe_rc   VSSA  sky130_fd_pr__nfet_01v8  w=8     l=9     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ inverted below 1 V, 0.60 pF
-xstrobe_cap2    strobe_rc   VDDA        strobe_rc   VSSA  sky130_fd_pr__nfet_01v8  w=8     l=9     ad=2.32    as=2.32    pd=16.58  ps=16.58
-xstrobe_inv_n   strobe_b    strobe_rc   VSSA        VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xstrobe_inv_p   strobe_b    strobe_rc   VDDA        VDDA  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+* One inverter, so the latch evaluates while CLK is high and resets while it
+* is low.
+xclock_n  clock  CLK  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ drives tail, 4 reset gates and the delay
+xclock_p  clock  CLK  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
 
 * ------------------------------------------------------------------------------
-* Clock buffer
+* SAR clock
 * ------------------------------------------------------------------------------
-* The PMOS tail and the reset switches take the late strobe through two
-* inverters, so the latch resets while CLK is high.
-xclock1_n  clock_n  strobe_b  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xclock1_p  clock_n  strobe_b  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xclock2_n  clock    clock_n   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ drives tail and 4 reset gates
-xclock2_p  clock    clock_n   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
+* CLK_SAR rises t_d after CLK, through 400 kOhm into 0.6 pF, so the SAR
+* registers COMP only after the slowest decision has left the SR latch. Its
+* fall follows CLK at once. t_d need only exceed the decision, and a longer
+* one costs settling time alone: it runs from 105 ns (sf, low passives, 0 C)
+* to 190 ns (fs, high passives, 70 C). The first inverter sees the slow ramp
+* of the RC, so its threshold sets the spread: with minimum devices it moved
+* t_d by 9 ns (sigma) at tt and by a third between the fs and sf corners.
+* Devices of 1 um long hold the sigma near 1 ns.
+xsar_pull_p  sar_mid  clock   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
+xsar_r1      sar_mid  sar_r1  VSSA  sky130_fd_pr__res_high_po_0p35  l=201  $ 201 kOhm a segment
+xsar_r2      sar_r1   sar_rc  VSSA  sky130_fd_pr__res_high_po_0p35  l=201
+xsar_pull_n  sar_rc   clock   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ fast reset when CLK falls
+xsar_cap     sar_rc   VDDA    sar_rc  VSSA  sky130_fd_pr__nfet_01v8  w=8     l=9     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ inverted below 1 V, 0.60 pF
+xsar_inv1_n  sar_b    sar_rc  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ 1 um long, for the threshold's mismatch
+xsar_inv1_p  sar_b    sar_rc  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2     l=1     ad=0.58    as=0.58    pd=4.58   ps=4.58
+xsar_inv2_n  CLK_SAR  sar_b   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ buf_2 input and wire
+xsar_inv2_p  CLK_SAR  sar_b   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
 * ------------------------------------------------------------------------------
 * StrongARM latch

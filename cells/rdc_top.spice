@@ -13,12 +13,13 @@
 * Inputs to the logic
 * ------------------------------------------------------------------------------
 
-xbclk    CLK    VSSD VSSD VDDD VDDD clk_b    sky130_fd_sc_hd__buf_2
+xbclk    CLK      VSSD VSSD VDDD VDDD clk_b      sky130_fd_sc_hd__buf_2
+xbsar    clk_sar  VSSD VSSD VDDD VDDD clk_sar_b  sky130_fd_sc_hd__buf_2
 xbrst    RST_N  VSSD VSSD VDDD VDDD rst_b    sky130_fd_sc_hd__buf_1
 xbstart  START  VSSD VSSD VDDD VDDD start_b  sky130_fd_sc_hd__buf_1
 xbcomp   comp   VSSD VSSD VDDD VDDD comp_b   sky130_fd_sc_hd__buf_1
 
-abin [clk_b rst_b start_b comp_b] [d_clk d_rst d_start d_comp] rdc_to_logic
+abin [clk_sar_b rst_b start_b comp_b] [d_clk d_rst d_start d_comp] rdc_to_logic
 
 * ------------------------------------------------------------------------------
 * SAR logic
@@ -59,8 +60,10 @@ xbdum    l_dum   VSSD VSSD VDDD VDDD dum   sky130_fd_sc_hd__buf_2
 * Analog core
 * ------------------------------------------------------------------------------
 
+* The comparator decides on the rise of CLK, and the logic is clocked by
+* CLK_SAR, that rise delayed in the latch cell.
 xcore VDDA VSSA IBIAS SEN clk_b trk hold fold
-+ dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 dum comp  rdc_core
++ dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 dum comp clk_sar  rdc_core
 
 * ------------------------------------------------------------------------------
 * Outputs

@@ -350,8 +350,8 @@ plates lends it. Code 255 then stays a few hundredths of an LSB wide, so
 missing_codes reads 0 while dnl_fold reads -0.95 to -0.97 LSB. The fault
 is aimed at row dnl_fold.
 
-22 Latch strobe past the rising edge under mismatch (open)
-==========================================================
+22 Latch strobe past the rising edge under mismatch (closed)
+============================================================
 
 The record of the model's linearity (``make model-linearity``) read a DNL
 of 4.7 LSB at the fold in three of 30 mismatch samples at ss_cold, from
@@ -390,3 +390,31 @@ some state that lasts many cycles follows the decisions once the strobe
 moves by 20 to 40 ns at tt. It was not found. The latch keeps its minimum
 inverter, and the converter can miss a decision at ss_cold in a few
 mismatch samples of 30.
+
+The late strobe was later found to miss the half cycle at the kit's fs
+corner with high passives and no mismatch as well (1047 ns at 1.62 V and
+0 C, 1064 ns at 1.8 V and 25 C, 1098 ns at 1.98 V and 70 C), and to depend
+on the clock's duty cycle. It is retired with its RC (section 23).
+
+23 Decision moved onto the rise of CLK
+======================================
+
+The latch's RC strobe had to land inside the last 100 ns of CLK's low
+half, and its minimum inverter's trip point moved it out of that window at
+fs and under mismatch at ss_cold (section 22). The comparator now evaluates
+while CLK is high and resets while CLK is low, through one inverter, and
+the SAR logic is clocked by CLK_SAR, the rise of CLK delayed by t_d through
+350 kOhm of res_high_po into a 0.6 pF MOS capacitor and two inverters.
+CLK_SAR falls with CLK at once. t_d must only exceed the slowest decision
+plus the COMP path, and a longer t_d costs settling time alone, so nothing
+lands inside a window. The latch's decided signal, the NAND of its set and
+clear lines, was not used to clock the SAR, because it rises before COMP
+leaves the SR latch.
+
+Row strobe_delay and the strobe bench went with the RC that they measured.
+Row decision_margin takes the row's place at the same corners and sample
+count, from the decision bench: the time from COMP settled, with an input
+0.1 LSB from the threshold, to the CLK_SAR edge that registers it. The
+sweep counts the trials in which the latch had not decided at that edge
+(row undecided_trials) and converts 450 kOhm with CLK high for 35 % and
+65 % of its period (row duty_change).

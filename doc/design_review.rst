@@ -7,7 +7,9 @@ through it: headroom, range and sequencing at the worst corner, the
 budgets, and the CPU time of the longest run. A second review of the plan
 and the specification added cases S1 and S2. Simulations of the landed
 design added L1 to L6, and a review of the plan for the drawn core, the
-model and the logic added P1 to P4. Each finding that held is listed below
+model and the logic added P1 to P4. A review of the landed design found D1
+to D10, and a review of the plan that moved the decision onto CLK's rise
+added E1 to E3. Each finding that held is listed below
 with its fix and the run that covers it. Severity is serious
 (the converter misses a specification row) or minor (a budget or a
 definition).
@@ -247,3 +249,132 @@ named.
        the CPU time of the whole run.
      - .ci/run
 
+
+4 Findings on the landed design
+===============================
+
+The table gives the findings on decision timing, comparator and drawn core.
+D7 and D9 are layout and mirror work that follows the change of decision
+timing, and D8's repeated record is not made yet, so all three stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The late RC strobe came 1047 to 1098 ns after CLK fell at fs with
+       high passives and no mismatch, past the rising edge, so no decision
+       was made. The trip point of its minimum inverter rests on one NMOS
+       against one PMOS, which ss and ff do not bound.
+     - serious
+     - The comparator decides on the rise of CLK, and the SAR is clocked by
+       CLK_SAR, that rise delayed by t_d in the latch cell.
+     - row decision_margin (decision bench, 30 samples at tt, ss_cold and
+       ff_hot); row undecided_trials (sweep); decision and comparator
+       benches at fs and sf with passives high and low at both ends of
+       supply and temperature (doc/crossings.md, outside CI)
+   * - D2
+     - The same strobe spread from 833 to 971 ns over 30 samples at
+       ss_cold and sample 14 had none; the model's record read a DNL of
+       4.7 LSB at the fold in 3 samples there.
+     - serious
+     - As D1.
+     - row decision_margin at ss_cold; doc/model_linearity.md at ss_cold
+       (outside CI)
+   * - D3
+     - With a 45 % low phase, 22 of the 30 ss_cold samples strobed too late.
+     - serious
+     - As D1, which leaves no window inside the low phase.
+     - row duty_change (sweep, CLK high for 35 % and 65 %, every corner)
+   * - D4
+     - The comparator bench's searches from above and below disagreed by
+       up to 1.7 mV at tt once the strobe moved by 20 to 40 ns.
+     - serious
+     - The source was found and removed (Design failures, section 23).
+     - row comparator_memory (comparator bench, 30 samples at tt, ss_cold
+       and ff_hot)
+   * - D5
+     - A missed decision was silent, because the SR latch repeats the last
+       one.
+     - moderate
+     - The sweep reads the latch's set and clear lines and COMP at the
+       logic at every CLK_SAR edge.
+     - row undecided_trials (sweep, every corner)
+   * - D6
+     - The noise estimate left out REF's own noise between sampling and
+       decision and the bias sink's noise.
+     - moderate
+     - Both terms are in the noise bench.
+     - row noise
+   * - D7
+     - The drawn core has no shield over A and X, inner pins and ring
+       columns tied only through the n-well.
+     - moderate
+     - A VSSA metal5 shield, pins at the cell's edge, metal ties and a LEF
+       with obstructions.
+     - not built; signoff/pending row drawn_core_shield
+   * - D8
+     - P2's figure came from the kit's older MIM model.
+     - note
+     - The 2 by 2 um unit stands (0.0015 LSB sigma of the fold step on the
+       extracted core). The model's record with the older figure is not
+       made yet.
+     - row fold_step_spread; signoff/pending row model_record_older_mim
+   * - D9
+     - The mirror's 1:4 ratio is a raw gain error that no row samples.
+     - note
+     - The mirror drawn in common centroid with dummies, its ratio spread
+       measured over mismatch.
+     - not built; signoff/pending row mirror_ratio_spread
+   * - D10
+     - The tail's headroom while tracking decides nothing.
+     - note
+     - Row tail_headroom_track is marked out of reach with its three
+       attempts, and row tail_headroom holds at 0.52 V, where the MSB near
+       the fold is decided.
+     - rows tail_headroom_track (pending, out of reach) and tail_headroom
+
+5 Findings on the plan for decisions on CLK's rise
+==================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The latch's decided signal, NAND(set_n, clear_n), would clock the
+       SAR before COMP leaves the SR latch, so the SAR would register the
+       previous decision and every lower-half code would read 256.
+     - serious
+     - t_d is an RC from CLK's rise in the latch cell. In the flow, COMP
+       is launched by a virtual clock t_d,min ahead of CLK_SAR.
+     - rows decision_margin and undecided_trials; the sweep at every
+       corner; rows flow_setup_slack and flow_hold_slack
+   * - E2
+     - The comparator, model comparator and strobe benches timed every read
+       to a strobe on CLK's fall, so each read would be the decision
+       before it.
+     - serious
+     - The comparator and model comparator benches apply inputs while CLK
+       is low, keep the plate switches open across the decision and read
+       COMP after t_d. The strobe bench is replaced by the decision bench.
+     - rows comparator_sign, comparator_memory and decision_margin at every
+       corner
+   * - E3
+     - A CLK high time shorter than t_d gives the SAR no edge, and one of
+       0.40 to 0.55 us puts the latch's reset on the hold cycle's sampling
+       edge.
+     - moderate
+     - The datasheet allows CLK high for 0.7 to 1.3 us (35 to 65 %).
+     - row duty_change

@@ -10,10 +10,11 @@ class RecordError(Exception):
     """A log that is missing, cut short or holds a line that can't be read."""
 
 
-# Latch strobe after the fall of CLK, in seconds: the residue is read there,
-# and a strobe outside this window cannot be read before the next edge
-STROBE_EARLIEST = 0.0
-STROBE_LATEST   = 0.95e-6
+# t_d, from CLK's rise to the CLK_SAR edge that registers COMP, in seconds.
+# CLK_SAR falls with CLK, so a t_d beyond the shortest high time of CLK
+# (0.7 us) would register in a later cycle.
+DELAY_EARLIEST = 0.0
+DELAY_LATEST   = 0.7e-6
 
 # Fields after the record kind: name and type of each
 LAYOUTS = {
@@ -23,6 +24,8 @@ LAYOUTS = {
                 ("early", float), ("middle", float), ("strobe", float)),
     "reference": (("run", int), ("conversion", int), ("state", int),
                   ("volts", float)),
+    "trial":   (("run", int), ("conversion", int), ("state", int),
+                ("delay", float), ("decided", int)),
     "done":    (("run", int), ("conversion", int), ("time", float)),
     "current": (("run", int), ("microamps", float)),
     "supply":  (("volts", float), ("code", int), ("residue_bit1", float),
@@ -46,20 +49,25 @@ def _number(text, kind, path, line_number):
 
 
 def _parse_run(words, path, line_number):
-    # rdc run N rsen R conversions C vref V sen V track_a V track_x V strobe S
+    # rdc run N rsen R conversions C duty D vref V sen V track_a V track_x V
     fields = words[2:]
     if len(fields) % 2 != 1:
         raise RecordError(f"{path}:{line_number}: run record has an odd field list")
     record = {"run": _number(fields[0], int, path, line_number)}
     for name, text in zip(fields[1::2], fields[2::2]):
         record[name] = _number(text, float, path, line_number)
-    for name in ("rsen", "conversions", "vref", "sen", "track_a", "track_x", "strobe"):
+    for name in ("rsen", "conversions", "duty", "vref", "sen", "track_a", "track_x"):
         if name not in record:
             raise RecordError(f"{path}:{line_number}: run record lacks '{name}'")
-    if not STROBE_EARLIEST <= record["strobe"] <= STROBE_LATEST:
-        raise RecordError(f"{path}:{line_number}: strobe {record['strobe']:.3g} s after the "
-                          "clock's fall leaves the latch no time to decide")
     return record
+
+
+def _check_trial(record, path, line_number):
+    if not DELAY_EARLIEST < record["delay"] < DELAY_LATEST:
+        raise RecordError(f"{path}:{line_number}: CLK_SAR {record['delay']:.3g} s after "
+                          "CLK's rise lies outside the shortest high time of CLK")
+    if record["decided"] not in (0, 1):
+        raise RecordError(f"{path}:{line_number}: decided is {record['decided']}, not 0 or 1")
 
 
 def read_records(path):
@@ -90,10 +98,13 @@ def read_records(path):
                 raise RecordError(
                     f"{path}:{line_number}: '{kind}' record needs {len(layout)} fields, "
                     f"has {len(words) - 2}")
-            records[kind].append({
+            record = {
                 name: _number(text, kind_of, path, line_number)
                 for (name, kind_of), text in zip(layout, words[2:])
-            })
+            }
+            if kind == "trial":
+                _check_trial(record, path, line_number)
+            records[kind].append(record)
     if not ended:
         raise RecordError(f"{path}: log ends before 'rdc end' (run cut short or failed)")
     return records

@@ -15,7 +15,11 @@ CLOCK_PERIOD = 2e-6
 SWEEP_RUNS   = 11
 FOLD_RUNS    = (12, 13)
 REPEAT_RUN   = 14
+DUTY_RUNS    = (15, 16)
+DUTY_BASE    = 6
+DUTIES       = (0.35, 0.65)
 FOLD_OFFSET  = 3.0
+STATES       = list(range(5, 14))
 
 
 def conversions(records):
@@ -29,7 +33,7 @@ def conversions(records):
         if record["run"] not in runs:
             raise RecordError(f"code of run {record['run']} has no run record")
         table[key] = dict(runs[record["run"]], code=record["code"], residues={},
-                          references={})
+                          references={}, trials={})
     for record in records["residue"]:
         key = (record["run"], record["conversion"])
         if key not in table:
@@ -41,10 +45,15 @@ def conversions(records):
         if key not in table:
             raise RecordError(f"REF of run {key[0]} conversion {key[1]} has no code")
         table[key]["references"][record["state"]] = record["volts"]
+    for record in records["trial"]:
+        key = (record["run"], record["conversion"])
+        if key not in table:
+            raise RecordError(f"trial of run {key[0]} conversion {key[1]} has no code")
+        table[key]["trials"][record["state"]] = (record["delay"], record["decided"])
     for key, entry in table.items():
-        if sorted(entry["residues"]) != list(range(5, 14)):
+        if sorted(entry["residues"]) != STATES:
             raise RecordError(f"run {key[0]} conversion {key[1]} lacks residues of states 5 to 13")
-        if sorted(entry["references"]) != list(range(5, 14)):
+        if sorted(entry["references"]) != STATES:
             raise RecordError(f"run {key[0]} conversion {key[1]} lacks REF of states 5 to 13")
         entry["unquantized"] = 256 * (entry["code"] >> 8) + unquantized_code(
             entry["code"] & 0xFF, entry["residues"][12][0], entry["residues"][13][0],
@@ -59,10 +68,20 @@ def figures(records):
     codes differ by exactly 3 on a converter without a step at the fold.
     """
     table = conversions(records)
-    expected = [(run, 1) for run in range(1, REPEAT_RUN + 1)] + [(REPEAT_RUN, 2)]
+    expected = ([(run, 1) for run in range(1, DUTY_RUNS[-1] + 1)] + [(REPEAT_RUN, 2)])
     missing = [key for key in expected if key not in table]
     if missing:
         raise RecordError(f"conversions missing from the log: {missing}")
+    for key, entry in table.items():
+        if sorted(entry["trials"]) != STATES:
+            raise RecordError(f"run {key[0]} conversion {key[1]} lacks trials of states 5 to 13")
+    base = table[(DUTY_BASE, 1)]
+    for run, duty in zip(DUTY_RUNS, DUTIES):
+        entry = table[(run, 1)]
+        if entry["rsen"] != base["rsen"] or abs(entry["duty"] - duty) > 1e-9:
+            raise RecordError(f"run {run} is not {base['rsen']:g} Ohm at a duty of {duty}")
+    if abs(base["duty"] - 0.5) > 1e-9:
+        raise RecordError(f"run {DUTY_BASE} is not at a duty of 0.5")
 
     sweep = [table[(run, 1)] for run in range(1, SWEEP_RUNS + 1)]
     rsens = [entry["rsen"] for entry in sweep]
@@ -87,6 +106,9 @@ def figures(records):
     if len(currents) != 1:
         raise RecordError("the repeat run needs exactly one supply current record")
 
+    trials = [trial for entry in table.values() for trial in entry["trials"].values()]
+    delays = [delay for delay, _ in trials]
+
     low, high = (table[(run, 1)]["unquantized"] for run in FOLD_RUNS)
     tracks = [max(record["track_a"], record["track_x"]) for record in records["run"]]
 
@@ -102,6 +124,11 @@ def figures(records):
         "ref_error_lsb":       max(reference_errors),
         "fold_gap_lsb":        high - low - FOLD_OFFSET,
         "op_track_mv":         1e3 * max(tracks),
+        "undecided_trials":    sum(1 for _, decided in trials if not decided),
+        "duty_change_lsb":     max(abs(table[(run, 1)]["code"] - base["code"])
+                                   for run in DUTY_RUNS),
+        "t_d_min_ns":          1e9 * min(delays),
+        "t_d_max_ns":          1e9 * max(delays),
     }, sweep
 
 

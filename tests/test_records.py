@@ -2,6 +2,7 @@
 # test_records.py : sweep and supply figures from ngspice logs
 # ==============================================================================
 
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -30,6 +31,10 @@ def test_ideal_sweep_figures():
     assert values["ref_error_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert values["fold_gap_lsb"] == pytest.approx(0.0, abs=1e-4)
     assert values["op_track_mv"] == pytest.approx(2e-4)
+    assert values["undecided_trials"] == 0
+    assert values["duty_change_lsb"] == 0
+    assert values["t_d_min_ns"] == pytest.approx(166.0)
+    assert values["t_d_max_ns"] == pytest.approx(166.0)
 
 
 def test_sweep_main_fails_without_log(capsys):
@@ -108,21 +113,66 @@ def test_reference_error_both_signs(tmp_path):
     assert sweep.figures(read_records(log))[0]["ref_error_lsb"] == pytest.approx(1.2, abs=1e-6)
 
 
-def test_late_strobe_fails(tmp_path):
-    # A strobe 0.98 us after the fall of CLK leaves 20 ns before the next edge
+def test_late_clk_sar_fails(tmp_path):
+    # A CLK_SAR edge 0.75 us after CLK rises is later than CLK's shortest high time
     log = tmp_path / "run.log"
     log.write_text((CASES / "ideal_sweep.log").read_text()
-                   .replace("track_x 2e-07 strobe 7.5e-07", "track_x 2e-07 strobe 9.8e-07", 1))
-    with pytest.raises(RecordError, match="run.log:2: strobe"):
+                   .replace("rdc trial 3 1 7 1.66e-07 1", "rdc trial 3 1 7 7.5e-07 1"))
+    with pytest.raises(RecordError, match="run.log:.*CLK_SAR"):
         read_records(log)
 
 
-def test_run_without_strobe_fails(tmp_path):
+def test_run_without_duty_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "ideal_sweep.log").read_text().replace(" duty 0.5", "", 1))
+    with pytest.raises(RecordError, match="lacks 'duty'"):
+        read_records(log)
+
+
+def test_undecided_trials_counted(tmp_path):
     log = tmp_path / "run.log"
     log.write_text((CASES / "ideal_sweep.log").read_text()
-                   .replace(" strobe 7.5e-07", "", 1))
-    with pytest.raises(RecordError, match="lacks 'strobe'"):
-        read_records(log)
+                   .replace("rdc trial 3 1 7 1.66e-07 1", "rdc trial 3 1 7 1.66e-07 0")
+                   .replace("rdc trial 14 2 13 1.66e-07 1", "rdc trial 14 2 13 1.66e-07 0"))
+    assert sweep.figures(read_records(log))[0]["undecided_trials"] == 2
+
+
+def test_missing_trial_fails(tmp_path):
+    log = tmp_path / "run.log"
+    lines = [line for line in (CASES / "ideal_sweep.log").read_text().splitlines()
+             if not line.startswith("rdc trial 15 1 9 ")]
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="trials of states 5 to 13"):
+        sweep.figures(read_records(log))
+
+
+def test_duty_change_against_half(tmp_path):
+    # The 65 % run reads the records of an input two codes above the 50 % run
+    ideal = importlib.util.spec_from_file_location("make_sweep_log", CASES / "make_sweep_log.py")
+    maker = importlib.util.module_from_spec(ideal)
+    ideal.loader.exec_module(maker)
+    code, residues = maker.conversion(450e3 * 266.5 / 264.2202)
+    changed = []
+    for line in (CASES / "ideal_sweep.log").read_text().splitlines():
+        words = line.split()
+        if words[:3] == ["rdc", "code", "16"]:
+            line = f"rdc code 16 1 {code}"
+        elif words[:3] == ["rdc", "residue", "16"]:
+            value = residues[int(words[4])]
+            line = f"rdc residue 16 1 {words[4]} {value:.6e} {value:.6e} {value:.6e}"
+        changed.append(line)
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(changed) + "\n")
+    assert code == 266
+    assert sweep.figures(read_records(log))[0]["duty_change_lsb"] == 2
+
+
+def test_duty_run_at_other_resistance_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "ideal_sweep.log").read_text()
+                   .replace("rdc run 15 rsen 450000", "rdc run 15 rsen 400000"))
+    with pytest.raises(RecordError, match="run 15"):
+        sweep.figures(read_records(log))
 
 
 def test_strobe_residual_from_the_approach(tmp_path):

@@ -32,13 +32,12 @@ rdc conversion of one resistance for the model comparison
 * Run
 * ==============================================================================
 * A transient from a DC operating point in track, as in the resistor sweep:
-* START is taken by the edge at 5 us, the MSB is decided when CLK falls at
-* 24 us and CODE is read at 42 us. The records "rdc ..." are those of the
+* START is taken by the edge at 5 us, the MSB is decided when CLK rises at
+* 25 us and CODE is read at 42 us. The records "rdc ..." are those of the
 * sweep, for run 1, and are read by rdc.model.
 
 .control
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref)
-+ v(xtop.xcore.xlatch.clock)
 + v(DONE) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2)
 + v(CODE1) v(CODE0)
 
@@ -67,16 +66,9 @@ end
 * ------------------------------------------------------------------------------
 * Records
 * ------------------------------------------------------------------------------
-* The latch decides when its own clock falls, a set delay after CLK falls.
-* The delay is taken at the MSB strobe and held for every later trial.
-
-meas tran strobe_time when v(xtop.xcore.xlatch.clock)=$&vth fall=1 td=23.5u
-let strobe_delay = floor((strobe_time - 24u) / 10n + 1e-6)
-let strobe_seconds = strobe_delay * 10n
-
 let vref0 = v(xtop.xcore.ref)[0]
 let sen0 = v(sen)[0]
-echo "rdc run 1 rsen $rs conversions 1 vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x strobe $&strobe_seconds"
+echo "rdc run 1 rsen $rs conversions 1 duty 0.5 vref $&vref0 sen $&sen0 track_a $&track_a track_x $&track_x"
 let residue = v(xtop.xcore.a) - v(xtop.xcore.x)
 let reference = v(xtop.xcore.ref)
 
@@ -93,16 +85,16 @@ foreach pin code8 code7 code6 code5 code4 code3 code2 code1 code0
 end
 echo "rdc code 1 1 $&code"
 
-* residue 400 ns, 200 ns and 10 ns before each strobe, REF at the strobe
+* residue 400 ns, 200 ns and 10 ns before CLK rises, REF 10 ns before
 let state = 5
 while state le 13
-  let strobe = 1500 + 200 * (state - 1) + 100 + strobe_delay - 1
-  let at_strobe = residue[strobe]
-  let early = residue[strobe - 40]
-  let middle = residue[strobe - 20]
-  echo "rdc residue 1 1 $&state $&early $&middle $&at_strobe"
-  let ref_strobe = reference[strobe]
-  echo "rdc reference 1 1 $&state $&ref_strobe"
+  let decision = 1500 + 200 * state - 1
+  let at_decision = residue[decision]
+  let early = residue[decision - 40]
+  let middle = residue[decision - 20]
+  echo "rdc residue 1 1 $&state $&early $&middle $&at_decision"
+  let ref_decision = reference[decision]
+  echo "rdc reference 1 1 $&state $&ref_decision"
   let state = state + 1
 end
 

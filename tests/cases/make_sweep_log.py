@@ -3,8 +3,9 @@
 # ==============================================================================
 """Writes ideal_sweep.log, the records that benches/sweep.sp would print for a
 converter with exact gain, R_REF = 109 kOhm, V_REF = 0.436 V, an array
-attenuated by its top-plate parasitic and 20 cycles a conversion. Run it
-from this folder to remake the file."""
+attenuated by its top-plate parasitic and 20 cycles a conversion, and from it
+garbled_sweep.log (one code unreadable) and truncated_sweep.log (cut after
+its first conversion). Run it from this folder to remake the files."""
 
 import math
 
@@ -13,7 +14,9 @@ VREF = 0.436
 LSB  = VREF / 256
 POINTS = [200e3 + 50e3 * k for k in range(11)]
 FOLD = 4 * RREF
-POINTS += [FOLD * (1 - 1.5 / 256), FOLD * (1 + 1.5 / 256), 700e3]
+POINTS += [FOLD * (1 - 1.5 / 256), FOLD * (1 + 1.5 / 256), 700e3, 450e3, 450e3]
+DUTIES = [0.5] * 14 + [0.35, 0.65]
+DELAY  = 1.66e-07
 
 
 GAIN = 0.86
@@ -38,11 +41,11 @@ def conversion(rsen):
 
 def main():
     lines = ["Circuit: rdc resistor sweep (ideal records)"]
-    for run, rsen in enumerate(POINTS, 1):
+    for run, (rsen, duty) in enumerate(zip(POINTS, DUTIES), 1):
         conversions = 2 if run == 14 else 1
         sen = rsen * 1e-6
-        lines.append(f"rdc run {run} rsen {rsen:.6g} conversions {conversions} "
-                     f"vref {VREF} sen {sen:.6g} track_a 1e-07 track_x 2e-07 strobe 7.5e-07")
+        lines.append(f"rdc run {run} rsen {rsen:.6g} conversions {conversions} duty {duty} "
+                     f"vref {VREF} sen {sen:.6g} track_a 1e-07 track_x 2e-07")
         code, residues = conversion(rsen)
         for number in range(1, conversions + 1):
             lines.append(f"rdc code {run} {number} {code}")
@@ -51,6 +54,7 @@ def main():
                 lines.append(f"rdc residue {run} {number} {state} {value:.6e} {value:.6e} "
                              f"{value:.6e}")
                 lines.append(f"rdc reference {run} {number} {state} {VREF}")
+                lines.append(f"rdc trial {run} {number} {state} {DELAY} 1")
         lines.append(f"rdc done {run} 1 3.9e-05")
         if conversions == 2:
             lines.append(f"rdc done {run} 2 7.9e-05")
@@ -58,6 +62,11 @@ def main():
     lines.append("rdc end")
     with open("ideal_sweep.log", "w") as log:
         log.write("\n".join(lines) + "\n")
+    garbled = [line.replace("rdc code 3 1 176", "rdc code 3 1 1x6") for line in lines]
+    with open("garbled_sweep.log", "w") as log:
+        log.write("\n".join(garbled) + "\n")
+    with open("truncated_sweep.log", "w") as log:
+        log.write("\n".join(lines[:14]) + "\n")
 
 
 if __name__ == "__main__":
