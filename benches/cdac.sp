@@ -27,8 +27,16 @@ rdc_cdac sampling, fold and settling testbench
 .param b1     = {floor(dbal/2)   - 2*floor(dbal/4)}
 .param b0     = {dbal            - 2*floor(dbal/2)}
 
-.param    clock_hold      = 0
+* CLK rises clock_lead before each control edge, which stands for the
+* CLK_SAR edge that the rise causes. The deck sets clock_lead from the t_d
+* that it measures on the latch.
+.param    period          = 2u
+.param    edge            = 100p
+.param    clock_lead      = 0
+.param    clock_high      = 1u
+.param    clock_on        = 1
 .csparam  clock_threshold = {vddd/2}
+.csparam  grid            = 10n
 
 * ------------------------------------------------------------------------------
 * Options
@@ -64,17 +72,18 @@ xrref     ref       0  rdc_rref
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* High for reset, low to evaluate, falling 1 us after each control edge.
-* clock_hold = 1 holds it high, so that the latch never decides.
+* The latch decides while CLK is high. clock_on = 0 holds CLK low, so that
+* the latch stays in reset and never kicks A or X.
 
-vclk      clk_src   0         pulse({vddd} {vddd*clock_hold} 1u 100p 100p {1u - 100p} 2u)
+vclk      clk_src   0         pulse(0 {vddd*clock_on} {period - clock_lead} {edge} {edge} {clock_high - edge} {period})
 rclk      clk_src   clk       100
 
 xpreamp   vdd_load  0  ptail  a  x  outp  outn  rdc_preamp
-xlatch    vdd_load  0  clk    outp  outn  comp  rdc_latch
+xlatch    vdd_load  0  clk    outp  outn  comp  clk_sar  rdc_latch
 
-* kit buffer input and wire
+* kit buffer inputs and wire
 ccomp     comp      0         7f
+cclk_sar  clk_sar   0         5f
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -92,22 +101,22 @@ cwoutn    outn      0         5f
 * ------------------------------------------------------------------------------
 * Control sequence
 * ------------------------------------------------------------------------------
-* Edges every 2 us, with CLK falling 1 us later. Cycles: 0 to 3 track, 4 hold,
-* 5 MSB trial (FF and dummy), 6 fold with 00, 7 fold with 80, 8 fold with
-* dbal, 9 no fold with 00, 10 with 80, 11 with 40.
+* One edge a period. Cycles: 0 to 3 track, 4 hold, 5 MSB trial (FF and
+* dummy), 6 fold with 00, 7 fold with 80, 8 fold with dbal, 9 no fold with
+* 00, 10 with 80, 11 with 40.
 
-vtrk      trk_in    0         pwl(0 {vh} 8u {vh} 8.0001u 0)
-vhold     hold_in   0         pwl(0 0 8u 0 8.0001u {vh} 10u {vh} 10.0001u 0)
-vfold     fold_in   0         pwl(0 0 12u 0 12.0001u {vh} 16u {vh} 16.0001u {vh*fbal} 18u {vh*fbal} 18.0001u 0)
-vdac7     dac7_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 14u 0 14.0001u {vh} 16u {vh} 16.0001u {vh*b7} 18u {vh*b7} 18.0001u 0 20u 0 20.0001u {vh} 22u {vh} 22.0001u 0)
-vdac6     dac6_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 16u 0 16.0001u {vh*b6} 18u {vh*b6} 18.0001u 0 22u 0 22.0001u {vh})
-vdac5     dac5_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 16u 0 16.0001u {vh*b5} 18u {vh*b5} 18.0001u 0)
-vdac4     dac4_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 16u 0 16.0001u {vh*b4} 18u {vh*b4} 18.0001u 0)
-vdac3     dac3_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 16u 0 16.0001u {vh*b3} 18u {vh*b3} 18.0001u 0)
-vdac2     dac2_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 16u 0 16.0001u {vh*b2} 18u {vh*b2} 18.0001u 0)
-vdac1     dac1_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 16u 0 16.0001u {vh*b1} 18u {vh*b1} 18.0001u 0)
-vdac0     dac0_in   0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0 16u 0 16.0001u {vh*b0} 18u {vh*b0} 18.0001u 0)
-vdum      dum_in    0         pwl(0 0 10u 0 10.0001u {vh} 12u {vh} 12.0001u 0)
+vtrk      trk_in    0  pwl(0 {vh} {4*period} {vh} {4*period + edge} 0)
+vhold     hold_in   0  pwl(0 0 {4*period} 0 {4*period + edge} {vh} {5*period} {vh} {5*period + edge} 0)
+vfold     fold_in   0  pwl(0 0 {6*period} 0 {6*period + edge} {vh} {8*period} {vh} {8*period + edge} {vh*fbal} {9*period} {vh*fbal} {9*period + edge} 0)
+vdac7     dac7_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {7*period} 0 {7*period + edge} {vh} {8*period} {vh} {8*period + edge} {vh*b7} {9*period} {vh*b7} {9*period + edge} 0 {10*period} 0 {10*period + edge} {vh} {11*period} {vh} {11*period + edge} 0)
+vdac6     dac6_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {8*period} 0 {8*period + edge} {vh*b6} {9*period} {vh*b6} {9*period + edge} 0 {11*period} 0 {11*period + edge} {vh})
+vdac5     dac5_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {8*period} 0 {8*period + edge} {vh*b5} {9*period} {vh*b5} {9*period + edge} 0)
+vdac4     dac4_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {8*period} 0 {8*period + edge} {vh*b4} {9*period} {vh*b4} {9*period + edge} 0)
+vdac3     dac3_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {8*period} 0 {8*period + edge} {vh*b3} {9*period} {vh*b3} {9*period + edge} 0)
+vdac2     dac2_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {8*period} 0 {8*period + edge} {vh*b2} {9*period} {vh*b2} {9*period + edge} 0)
+vdac1     dac1_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {8*period} 0 {8*period + edge} {vh*b1} {9*period} {vh*b1} {9*period + edge} 0)
+vdac0     dac0_in   0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0 {8*period} 0 {8*period + edge} {vh*b0} {9*period} {vh*b0} {9*period + edge} 0)
+vdum      dum_in    0  pwl(0 0 {5*period} 0 {5*period + edge} {vh} {6*period} {vh} {6*period + edge} 0)
 
 rtrk      trk_in    trk       1k
 rhold     hold_in   hold      1k
@@ -143,7 +152,7 @@ xdut vdda 0 sen ref a x top_on top_off b_ref_on b_ref_off b_vss_on sen_on
 vcode     code      0         {fbal + dbal/256}
 
 .control
-save v(a) v(x) v(sen) v(ref) v(code) i(vdda) v(xlatch.clock)
+save v(a) v(x) v(sen) v(ref) v(code) i(vdda) v(clk) v(clk_sar)
 
 * 4 R_REF at this corner, from the operating point at 436 kOhm
 op
@@ -153,16 +162,36 @@ let rfold_kohm = rfold/1k
 echo "rfold_kohm = $&rfold_kohm"
 destroy all
 
-* Cycle k starts at sample 200 k and CLK falls at +100. The latch strobes when
-* its own clock falls, a set delay later, which is taken at the MSB trial and
-* held for every later trial. The residue is read 10 ns before the strobe.
-* Its settled value is read 10 ns before the next edge in a second transient
-* whose latch never decides, because the latch's kick at a late strobe has
-* not died out by the next edge.
+* t_d at this corner, from the first rise of CLK at one period
+alterparam rfold = $rbalance
+alterparam rsen = $rbalance
+reset
+tran 1n 3u
+meas tran clock_rise when v(clk)=$&clock_threshold rise=1
+meas tran sar_rise when v(clk_sar)=$&clock_threshold rise=1
+let t_d = sar_rise - clock_rise
+let t_d_ns = 1e9*t_d
+echo "t_d_ns = $&t_d_ns"
+
+* The control lines follow CLK_SAR through the logic's buffers and
+* registers by a few ns, so the lead is t_d rounded up to the 10 ns grid
+* with one more grid step.
+let lead = grid*(floor(t_d/grid) + 2)
+set lead = "$&lead"
+let lead_steps = floor(lead/grid + 0.5)
+set lead_steps = "$&lead_steps"
+destroy all
+
+* Cycle k starts at sample 200 k, and the latch decides on the trial of
+* cycle k when CLK rises lead_steps samples before cycle k + 1. The residue
+* and REF are read one sample before that rise. The settled residue is read
+* one sample before the next edge in a second transient whose latch never
+* decides.
 let run = 0
 while run lt 2
   alterparam rfold = $rbalance
-  alterparam clock_hold = 0
+  alterparam clock_lead = $lead
+  alterparam clock_on = 1
   if run eq 0
     alterparam rsen = $rbalance
   else
@@ -183,19 +212,17 @@ while run lt 2
   end
 
   * settled residues, latch held in reset
-  alterparam clock_hold = 1
+  alterparam clock_on = 0
   reset
   tran 10n 24u
   linearize v(a) v(x)
   set settled_plot = $curplot
 
-  alterparam clock_hold = 0
+  alterparam clock_on = 1
   reset
   tran 10n 24u
-  linearize v(a) v(x) v(sen) v(ref) v(code) i(vdda) v(xlatch.clock)
-  meas tran strobe_time when v(xlatch.clock)=$&clock_threshold fall=1 td=10.5u
-  let delay = floor((strobe_time - 11u)/10n + 1e-6)
-  let strobe_1 = 1099 + delay
+  linearize v(a) v(x) v(sen) v(ref) v(code) i(vdda)
+  let strobe_1 = 1199 - $lead_steps
   let code = v(code)[0]
   let residue = v(a) - v(x)
   let settled = {$settled_plot}.v(a) - {$settled_plot}.v(x)
@@ -229,8 +256,6 @@ while run lt 2
   let current = -1e6*mean(i(vdda)[800,2399])
 
   if run eq 0
-    let strobe_ns = 1000 + 10*delay
-    echo "strobe_ns = $&strobe_ns"
     echo "fold_step_lsb = $&fold_step"
     let fold_step_abs = abs(fold_step)
     echo "fold_step_abs_lsb = $&fold_step_abs"

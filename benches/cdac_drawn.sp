@@ -11,15 +11,22 @@ rdc_cdac drawn core fold step testbench
 * ------------------------------------------------------------------------------
 * The gate order follows rdc_cdac_drive, where the delayed TRK falls 250 ns
 * after the hold edge. Later gates are spaced 10 ns apart, a little more
-* than the few ns of the driver's delay taps.
+* than the few ns of the driver's delay taps. Each edge stands for a CLK_SAR
+* edge, so a trial is read 10 ns before CLK rises, t_d ahead of the next
+* edge (t_d is 150 to 185 ns over the three corners).
 
 .param vh     = {vdd}
 .param edge   = 0.5n
 .param step   = 10n
+.param period = 2u
+.param t_d    = 190n
 .param hold   = 8u
 .param msb    = 10u
 .param fold   = 12u
 .param sample = {hold + 250n}
+
+.csparam decide_msb  = {msb + period - t_d - 10n}
+.csparam decide_fold = {fold + period - t_d - 10n}
 
 * ------------------------------------------------------------------------------
 * Options
@@ -148,12 +155,12 @@ echo "track_error_mv = $&track_error"
 
 tran 10n 14u
 meas tran vref      find v(ref)        at=7.99u
-meas tran trial_a   find v(a)          at=11u
-meas tran trial_x   find v(x)          at=11u
-meas tran fold_a    find v(a)          at=13u
-meas tran fold_x    find v(x)          at=13u
+meas tran trial_a   find v(a)          at=$&decide_msb
+meas tran trial_x   find v(x)          at=$&decide_msb
+meas tran fold_a    find v(a)          at=$&decide_fold
+meas tran fold_x    find v(x)          at=$&decide_fold
 
-* MSB trial residue against the fold residue, both at the strobe
+* MSB trial residue against the fold residue, both at the decision
 let lsb = vref/256
 let fold_step = ((trial_a - trial_x) - (fold_a - fold_x))/lsb
 let fold_step_abs = abs(fold_step)

@@ -44,15 +44,16 @@ xrref     ref   0  rdc_rref
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* CLK is held high, so the latch stays in reset and no decision kicks A or X
+* CLK is held low, so the latch stays in reset and no decision kicks A or X
 * between readings.
 
-vclk      clk_src   0         {vddd}
+vclk      clk_src   0         0
 rclk      clk_src   clk       100
 
 xpreamp   vdda  0  ptail  a  x  outp  outn  rdc_preamp
-xlatch    vdda  0  clk    outp  outn  comp  rdc_latch
+xlatch    vdda  0  clk    outp  outn  comp  clk_sar  rdc_latch
 ccomp     comp      0         7f
+cclk_sar  clk_sar   0         5f
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

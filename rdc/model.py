@@ -130,10 +130,12 @@ def simulate(deck, folder, variables, settings=()):
     return log
 
 
-def bench_deck(source, folder, title, end):
+def bench_deck(source, folder, title, end, parameters=None):
     """A plain bench deck of the project, written into folder under a title of
     its own, with the header and netlist that signoff gives a command, and
-    echoing end before .endc.
+    echoing end before .endc. parameters, {name: value}, override the deck's
+    own .param lines, as signoff's do: from after .endc, where the last
+    definition wins.
 
     folder must not be the one the deck runs in: ngspice reads a .spiceinit
     beside the deck in place of signoff's own, which sets the kit's
@@ -142,6 +144,8 @@ def bench_deck(source, folder, title, end):
     closing = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(closing) != 1:
         raise ModelError(f"{source}: {len(closing)} .endc lines, not one")
+    lines[closing[0] + 1:closing[0] + 1] = [f".param {name} = {value:.9g}"
+                                            for name, value in (parameters or {}).items()]
     lines.insert(closing[0], f'echo "{end}"')
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / Path(source).name
@@ -161,15 +165,18 @@ def block_figures(folder, variables, with_noise):
     blocks["mirror"] = read_figures(
         simulate(DECKS / "mirror.sp", folder / "mirror", variables),
         MIRROR_FIGURES, "mirror end")
-    # The array and noise figures come from the rows' own benches
+    # The array, comparator and noise figures come from the rows' own benches
     deck = bench_deck(ROOT / "benches" / "cdac_mismatch.sp", folder / "cdac" / "deck",
                       "rdc_cdac figures for the model", "cdac end")
     blocks["cdac"] = read_figures(simulate(deck, folder / "cdac", variables),
                                   CDAC_FIGURES, "cdac end")
-    blocks["comparator"] = read_figures(
-        simulate(DECKS / "comparator.sp", folder / "comparator", variables,
-                 [f".param cm_msb = {blocks['mirror']['v_ref']:.9g}"]),
-        COMPARATOR_FIGURES, "comparator end")
+    # The comparator's default run searches the MSB's common mode, here V_REF of
+    # this sample, after decisions of either sign, and the fold's plainly.
+    deck = bench_deck(ROOT / "benches" / "comparator.sp", folder / "comparator" / "deck",
+                      "rdc_preamp and rdc_latch offsets for the model", "comparator end",
+                      {"cm_msb": blocks["mirror"]["v_ref"]})
+    blocks["comparator"] = read_figures(simulate(deck, folder / "comparator", variables),
+                                        COMPARATOR_FIGURES, "comparator end")
     if with_noise:
         deck = bench_deck(ROOT / "benches" / "noise.sp", folder / "noise" / "deck",
                           "rdc noise estimate for the model", "noise end")

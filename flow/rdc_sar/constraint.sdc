@@ -11,8 +11,25 @@ current_design rdc_sar
 set period 2000.0
 
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty -setup 0.2 [get_clocks clk]
-set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# ------------------------------------------------------------------------------
+# Comparator strobe
+# ------------------------------------------------------------------------------
+
+# clk is CLK_SAR, which follows the strobe on CLK's rise by t_d, and COMP only
+# moves once the latch has decided after that rise. COMP is therefore launched
+# by a virtual clock that leads clk by the shortest t_d, so the time left
+# between the slowest decision and the SAR's edge is what gets timed.
+set sar_clock_delay_min 120.0   ;# t_d,min from CLK's rise to CLK_SAR
+set comp_decision_max   100.0   ;# slowest decision plus the COMP path
+set comp_decision_min   0.0     ;# fastest decision
+
+set strobe_rise [expr {$period - $sar_clock_delay_min}]
+create_clock -name strobe -period $period \
+    -waveform [list $strobe_rise [expr {$strobe_rise + 0.5 * $period}]]
+
+set_clock_uncertainty -setup 0.2  [all_clocks]
+set_clock_uncertainty -hold  0.05 [all_clocks]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -42,7 +59,12 @@ dict for {cell ports} $receivers {
     set_load [expr {$largest + 0.005}] $ports
 }
 
-set inputs  [all_inputs -no_clocks]
+# comp counts from the strobe instead. It stays out of this list because
+# OpenSTA can't give a second clock to an input whose delay has a reference pin.
+set inputs {}
+foreach port [all_inputs -no_clocks] {
+    if {[get_full_name $port] ne "comp"} { lappend inputs $port }
+}
 set outputs [all_outputs]
 
 # ------------------------------------------------------------------------------
@@ -62,3 +84,10 @@ set_input_delay  {*}$outside -max [expr {0.05 * $period}] $inputs
 set_input_delay  {*}$outside -min [expr {0.01 * $period}] $inputs
 set_output_delay {*}$outside -max [expr {0.05 * $period}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
+
+# ------------------------------------------------------------------------------
+# Comparator output
+# ------------------------------------------------------------------------------
+
+set_input_delay -clock strobe -max $comp_decision_max [get_ports comp]
+set_input_delay -clock strobe -min $comp_decision_min [get_ports comp]
