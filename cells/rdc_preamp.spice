@@ -55,6 +55,15 @@ xbias         load_gate  PTAIL      VDDA     VDDA  sky130_fd_pr__pfet_01v8  w=4 
 xbias_top     load_gate  load_gate  replica  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=4   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ sets V_DS of the lower device
 xbias_bottom  replica    load_gate  VSSA     VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one load unit
 
+* The eight loads hold 0.7 pF of channel between load_gate and the outputs,
+* so the latch's reset kick reached load_gate and took a microsecond to leave
+* it, moving the outputs, and through the pair the plates, until the next
+* decision. Four MOS capacitors hold load_gate still.
+xdecap_load1  VSSA  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 0.88 pF each, inverted at 1.2 V
+xdecap_load2  VSSA  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xdecap_load3  VSSA  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xdecap_load4  VSSA  load_gate  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58
+
 * ------------------------------------------------------------------------------
 * Loads, 4 x 1 uA a side
 * ------------------------------------------------------------------------------

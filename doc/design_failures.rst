@@ -418,3 +418,30 @@ count, from the decision bench: the time from COMP settled, with an input
 sweep counts the trials in which the latch had not decided at that edge
 (row undecided_trials) and converts 450 kOhm with CLK high for 35 % and
 65 % of its period (row duty_change).
+
+24 Reset kick held on the preamp's load bias
+=============================================
+
+With the decision on CLK's rise, the sweep at tt read strobe_residual at
+0.20 LSB against at most 0.1. The latch now resets on CLK's fall, 1 us
+before the next decision, and its reset pulls both drains of its input
+pair from VDDA to ground, which kicks the preamp outputs down by about
+0.35 V in common mode. The eight triode loads hold 0.7 pF of channel
+between load_gate and the outputs, so the kick reached load_gate, which is
+fed by 1 uA alone and took about a microsecond to recover. The outputs
+followed it, and through the input pair's overlap the plates moved by 20 uV
+per 200 ns just before the decision (run 1, state 7). The settling estimate
+reads a slow approach of that kind as up to 19 times its last step.
+
+Two attempts were taken back. A reset device on the latch's tail left the
+drift unchanged (0.0773 V of residue in run 1, state 7, read the same
+steps to within 2 uV). Resetting the latch on CLK_SAR instead of CLK's fall
+put the kick 1.8 us ahead of the decision and brought the residue's
+estimate to 0.011 LSB over the first 11 runs, but in the comparator and
+decision benches the latch's held decision then flipped in quiet stretches
+before CLK_SAR in 18 to 26 of 30 samples at tt. That was not understood
+and the latch keeps its reset on CLK's fall.
+
+Four MOS capacitors of 0.88 pF now hold load_gate, so the kick that
+reaches it is divided by six. In a conversion at 200 kOhm the residue's
+last two steps at state 7 fell from 20 and 17 uV to 0.1 and 1.2 uV.
