@@ -134,8 +134,9 @@ alterparam rsen = $rbalance
 reset
 
 * Every level is read 10 ns before the edge that ends its cycle, at sample
-* 200 k + 199 on the 10 ns grid.
-tran 10n 40u
+* 200 k + 199 on the 10 ns grid. The step may grow to 200 ns where nothing
+* moves, which halves the time points and moves the weights by 1e-4 LSB.
+tran 10n 40u 0 200n
 linearize v(a) v(x) v(sen) v(ref)
 let residue = v(a) - v(x)
 

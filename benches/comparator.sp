@@ -10,11 +10,13 @@ rdc_preamp and rdc_latch offset, memory, headroom and sign testbench
 * has the least time to die away.
 *
 * cm chooses the run. A run with cm at zero or above searches that common mode
-* alone (the offset row at 0.02 and 0.5 V). The default run, cm below zero,
-* searches the MSB's common mode cm_msb with every step after a decision of
-* each sign (memory_mv, and their mean is offset_mv), then the common mode
-* above the fold, cm_fold, plainly (offset_shift_mv), and also times the
-* decision. It prints the model's four figures as well, in volts.
+* alone and prints offset_mv alone, the one figure that the offset row judges
+* at 0.02 and 0.5 V. The default run, cm below zero, searches the MSB's common
+* mode cm_msb with every step after a decision of each sign (memory_mv, and
+* their mean is offset_mv), then the common mode above the fold, cm_fold,
+* plainly (offset_shift_mv). It also reads the tail headroom and the sign and
+* times the decision, unless checks is 0, as the real-number model sets it.
+* It prints the model's four figures as well, in volts.
 
 * ==============================================================================
 * Parameters
@@ -22,12 +24,14 @@ rdc_preamp and rdc_latch offset, memory, headroom and sign testbench
 .param cm      = -1
 .param cm_msb  = 0.5
 .param cm_fold = 0.02
+.param checks  = 1
 .param rsource = 1k
 .param tedge   = 200p
 
 .csparam cm_run      = {cm}
 .csparam cm_msb_run  = {cm_msb}
 .csparam cm_fold_run = {cm_fold}
+.csparam checks_run  = {checks}
 .csparam vdd_run     = {vdd}
 
 * ==============================================================================
@@ -109,23 +113,31 @@ cclk_sar  CLK_SAR  0  7f
 .control
 save v(COMP) v(CLK) v(OUTP) v(OUTN) v(inp_source) v(vdd_preamp) v(xpreamp.common) i(vpreamp) i(vlatch)
 
+setplot const
+let full   = cm_run lt 0
+let checks = full & (checks_run ne 0)
+
 * ------------------------------------------------------------------------------
 * Tail headroom, both inputs at 0.52 V
 * ------------------------------------------------------------------------------
-alter vinp dc = 0.52
-alter vinn dc = 0.52
-op
-let tail_vsd_v = v(vdd_preamp) - v(xpreamp.common)
-print tail_vsd_v
+if checks
+  alter vinp dc = 0.52
+  alter vinn dc = 0.52
+  op
+  let tail_vsd_v = v(vdd_preamp) - v(xpreamp.common)
+  print tail_vsd_v
+end
 
 * ------------------------------------------------------------------------------
 * Tail headroom while tracking, both inputs at 0.70 V
 * ------------------------------------------------------------------------------
-alter vinp dc = 0.70
-alter vinn dc = 0.70
-op
-let tail_vsd_track_v = v(vdd_preamp) - v(xpreamp.common)
-print tail_vsd_track_v
+if checks
+  alter vinp dc = 0.70
+  alter vinn dc = 0.70
+  op
+  let tail_vsd_track_v = v(vdd_preamp) - v(xpreamp.common)
+  print tail_vsd_track_v
+end
 
 * ------------------------------------------------------------------------------
 * Threshold of the preamp alone
@@ -136,7 +148,6 @@ print tail_vsd_track_v
 * within a few tenths of a millivolt of it, off by the latch's offset over the
 * preamp gain and by what the gates inject.
 setplot const
-let full = cm_run lt 0
 let dc_modes = vector(2)
 if full
   let dc_modes[0] = cm_fold_run
@@ -184,10 +195,10 @@ else
   let searches = 1
 end
 
-* Inputs applied, at most: the searches, each with its second attempt, two for
-* the sign and, in the default run, two more for the decision time.
+* Inputs applied, at most: the searches, each with its second attempt, and
+* where the run checks, two for the sign and two for the decision time.
 let search_applications = (window_steps + steps)*(1 + 4*full)
-let applications = search_applications + 2 + 2*full
+let applications = search_applications + 4*checks
 
 * One stop 0.4 us after every rising edge of CLK, so 0.2 us or more after
 * CLK_SAR. The input for the next decision is applied there, and its decision
@@ -319,26 +330,28 @@ end
 * ------------------------------------------------------------------------------
 * Sign, open sensor and far below
 * ------------------------------------------------------------------------------
-let signs = vector(2)
-let index = 0
-while index lt 2
-  if index eq 0
-    let input_a = vdd_run - 0.1
-    let input_x = 0.4
-  else
-    let input_a = 0.02
-    let input_x = 0.5
+if checks
+  let signs = vector(2)
+  let index = 0
+  while index lt 2
+    if index eq 0
+      let input_a = vdd_run - 0.1
+      let input_x = 0.4
+    else
+      let input_a = 0.02
+      let input_x = 0.5
+    end
+    alter vinp dc = $&input_a
+    alter vinn dc = $&input_x
+    let applied = time[length(time) - 1]
+    resume
+    let read_time = applied + period - 10n
+    meas tran level find v(COMP) at=$&read_time > /dev/null
+    let signs[index] = level gt threshold
+    let index = index + 1
   end
-  alter vinp dc = $&input_a
-  alter vinn dc = $&input_x
-  let applied = time[length(time) - 1]
-  resume
-  let read_time = applied + period - 10n
-  meas tran level find v(COMP) at=$&read_time > /dev/null
-  let signs[index] = level gt threshold
-  let index = index + 1
+  let sign_ok = signs[0]*(signs[1] eq 0)
 end
-let sign_ok = signs[0]*(signs[1] eq 0)
 
 * ------------------------------------------------------------------------------
 * Decision time, 1 LSB either side of the offset at cm_msb
@@ -348,7 +361,7 @@ let sign_ok = signs[0]*(signs[1] eq 0)
 * the rail it goes to. A comparator that is not at the right level at the
 * read gets a full cycle, because a measure of an edge that never came would
 * void the run.
-if full
+if checks
   let overdrive = vector(2)
   let overdrive[0] = lsb
   let overdrive[1] = -lsb
@@ -399,10 +412,14 @@ let latch_ua  = -1e6*latch_current
 echo "note supply current $&preamp_ua uA preamp, $&latch_ua uA latch"
 
 print offset_mv
-print sign_ok
+if checks
+  print sign_ok
+end
 if full
   print offset_shift_mv
   print memory_mv
+end
+if checks
   print decision_ns
 end
 * the real-number model's figures, in volts, which it reads with no search

@@ -13,6 +13,15 @@
 .param duty   = 0.5
 
 * ==============================================================================
+* Options
+* ==============================================================================
+
+* KLU factors the converter's matrix faster than the default solver. Decks
+* that include this file run transients only, and KLU must stay out of any
+* .noise deck, where it breaks the analysis.
+.option klu
+
+* ==============================================================================
 * Supplies and bias
 * ==============================================================================
 

@@ -26,11 +26,11 @@ rdc supply change
 * Runs
 * ==============================================================================
 
-* VDDA and VDDD move together. State s of the architecture's table starts at
-* 5 us + 2 us (s + 4), because the logic tracks for nine cycles, and is
-* decided as CLK rises at its end. Each
-* supply gets its own transient from a DC operating point in track, and
-* rdc.supply turns the records into figures.
+* VDDA and VDDD move together. States are numbered as in the sweep, so state
+* s is cycle s + 5 of the architecture's table, starts at 5 us + 2 us (s + 4)
+* and is decided as CLK rises at its end. Each supply gets its own transient
+* from a DC operating point in track, and rdc.supply turns the records into
+* figures. Each run stops 100 ns after CODE is read.
 
 .control
 save v(SEN) v(VDDD) v(xtop.xcore.a) v(xtop.xcore.x) v(xtop.xcore.ref)
@@ -42,7 +42,7 @@ foreach supply 1.62 1.98
   alterparam vdd = $supply
   alterparam vddd = $supply
   reset
-  tran 10n 43u
+  tran 10n 42.1u
   linearize
 
   let vth = v(vddd)[0] / 2

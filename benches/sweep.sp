@@ -27,9 +27,10 @@ rdc resistor sweep
 * ==============================================================================
 
 * Every point is its own transient from a DC operating point in track. The
-* records "rdc ..." are turned into figures by rdc.sweep. The logic tracks
-* for nine cycles, five more than the four of the architecture's table, so
-* state s of that table starts at 5 us + 2 us (s + 4). The latch decides as
+* records "rdc ..." are turned into figures by rdc.sweep. START is seen on
+* the CLK edge at 5 us, and the logic tracks for nine cycles. The records
+* number the states from the hold, state 4, so state s is cycle s + 5 of the
+* architecture's table and starts at 5 us + 2 us (s + 4). The latch decides as
 * CLK rises at the end of the state, and the logic registers COMP on CLK_SAR,
 * t_d later. A conversion takes 40 us.
 
@@ -58,17 +59,20 @@ destroy all
 * ------------------------------------------------------------------------------
 * Conversions
 * ------------------------------------------------------------------------------
-* Runs 1 to 11 are the sweep, 12 and 13 the fold points, run 14 holds START
-* high at 700 kOhm for two conversions back to back, and runs 15 and 16
-* convert 450 kOhm with CLK high for 35 % and 65 % of its period. Waveforms
-* are linearized on a 10 ns grid, so sample n is at n times 10 ns.
+* Runs 1 to 11 are the sweep, and run 11 holds START high at 700 kOhm for a
+* second conversion back to back. Runs 12 and 13 are the fold points, and
+* runs 14 and 15 convert 450 kOhm with CLK high for 35 % and 65 % of its
+* period. Waveforms are linearized on a 10 ns grid, so sample n is at n times
+* 10 ns. Each run stops 100 ns after its last CODE read. The time step is
+* held to the 10 ns of the grid: a longer step moves the residues by about
+* 10 uV, which flips a code that lies that close to a decision.
 
-set points = ( 200k 250k 300k 350k 400k 450k 500k 550k 600k 650k 700k $rlow $rhigh 700k 450k 450k )
-set duties = ( 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.35 0.65 )
-foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+set points = ( 200k 250k 300k 350k 400k 450k 500k 550k 600k 650k 700k $rlow $rhigh 450k 450k )
+set duties = ( 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.35 0.65 )
+foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set rs = $points[$run]
   set duty = $duties[$run]
-  if $run eq 14
+  if $run eq 11
     set conversions = 2
     alterparam tstart = 100u
   else
@@ -78,7 +82,7 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   alterparam rsen = $rs
   alterparam duty = $duty
   reset
-  let tstop = 3u + 40u * $conversions
+  let tstop = 2.1u + 40u * $conversions
   tran 10n $&tstop
   linearize
 

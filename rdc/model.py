@@ -171,10 +171,12 @@ def block_figures(folder, variables, with_noise):
     blocks["cdac"] = read_figures(simulate(deck, folder / "cdac", variables),
                                   CDAC_FIGURES, "cdac end")
     # The comparator's default run searches the MSB's common mode, here V_REF of
-    # this sample, after decisions of either sign, and the fold's plainly.
+    # this sample, after decisions of either sign, and the fold's plainly. It
+    # leaves out the headroom, the sign and the decision time, which the model
+    # does not read.
     deck = bench_deck(ROOT / "benches" / "comparator.sp", folder / "comparator" / "deck",
                       "rdc_preamp and rdc_latch offsets for the model", "comparator end",
-                      {"cm_msb": blocks["mirror"]["v_ref"]})
+                      {"cm_msb": blocks["mirror"]["v_ref"], "checks": 0})
     blocks["comparator"] = read_figures(simulate(deck, folder / "comparator", variables),
                                         COMPARATOR_FIGURES, "comparator end")
     if with_noise:

@@ -133,14 +133,14 @@ def test_undecided_trials_counted(tmp_path):
     log = tmp_path / "run.log"
     log.write_text((CASES / "ideal_sweep.log").read_text()
                    .replace("rdc trial 3 1 7 1.66e-07 1", "rdc trial 3 1 7 1.66e-07 0")
-                   .replace("rdc trial 14 2 13 1.66e-07 1", "rdc trial 14 2 13 1.66e-07 0"))
+                   .replace("rdc trial 11 2 13 1.66e-07 1", "rdc trial 11 2 13 1.66e-07 0"))
     assert sweep.figures(read_records(log))[0]["undecided_trials"] == 2
 
 
 def test_missing_trial_fails(tmp_path):
     log = tmp_path / "run.log"
     lines = [line for line in (CASES / "ideal_sweep.log").read_text().splitlines()
-             if not line.startswith("rdc trial 15 1 9 ")]
+             if not line.startswith("rdc trial 14 1 9 ")]
     log.write_text("\n".join(lines) + "\n")
     with pytest.raises(RecordError, match="trials of states 5 to 13"):
         sweep.figures(read_records(log))
@@ -155,11 +155,11 @@ def test_duty_change_against_half(tmp_path):
     changed = []
     for line in (CASES / "ideal_sweep.log").read_text().splitlines():
         words = line.split()
-        if words[:3] == ["rdc", "code", "16"]:
-            line = f"rdc code 16 1 {code}"
-        elif words[:3] == ["rdc", "residue", "16"]:
+        if words[:3] == ["rdc", "code", "15"]:
+            line = f"rdc code 15 1 {code}"
+        elif words[:3] == ["rdc", "residue", "15"]:
             value = residues[int(words[4])]
-            line = f"rdc residue 16 1 {words[4]} {value:.6e} {value:.6e} {value:.6e}"
+            line = f"rdc residue 15 1 {words[4]} {value:.6e} {value:.6e} {value:.6e}"
         changed.append(line)
     log = tmp_path / "run.log"
     log.write_text("\n".join(changed) + "\n")
@@ -170,8 +170,8 @@ def test_duty_change_against_half(tmp_path):
 def test_duty_run_at_other_resistance_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text((CASES / "ideal_sweep.log").read_text()
-                   .replace("rdc run 15 rsen 450000", "rdc run 15 rsen 400000"))
-    with pytest.raises(RecordError, match="run 15"):
+                   .replace("rdc run 14 rsen 450000", "rdc run 14 rsen 400000"))
+    with pytest.raises(RecordError, match="run 14"):
         sweep.figures(read_records(log))
 
 
@@ -196,7 +196,7 @@ def test_strobe_residual_from_the_approach(tmp_path):
 def test_missing_reference_fails(tmp_path):
     log = tmp_path / "run.log"
     lines = [line for line in (CASES / "ideal_sweep.log").read_text().splitlines()
-             if not line.startswith("rdc reference 14 2 9 ")]
+             if not line.startswith("rdc reference 11 2 9 ")]
     log.write_text("\n".join(lines) + "\n")
     with pytest.raises(RecordError, match="REF of states 5 to 13"):
         sweep.figures(read_records(log))

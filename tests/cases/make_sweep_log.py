@@ -14,8 +14,8 @@ VREF = 0.436
 LSB  = VREF / 256
 POINTS = [200e3 + 50e3 * k for k in range(11)]
 FOLD = 4 * RREF
-POINTS += [FOLD * (1 - 1.5 / 256), FOLD * (1 + 1.5 / 256), 700e3, 450e3, 450e3]
-DUTIES = [0.5] * 14 + [0.35, 0.65]
+POINTS += [FOLD * (1 - 1.5 / 256), FOLD * (1 + 1.5 / 256), 450e3, 450e3]
+DUTIES = [0.5] * 13 + [0.35, 0.65]
 DELAY  = 1.66e-07
 
 
@@ -42,7 +42,7 @@ def conversion(rsen):
 def main():
     lines = ["Circuit: rdc resistor sweep (ideal records)"]
     for run, (rsen, duty) in enumerate(zip(POINTS, DUTIES), 1):
-        conversions = 2 if run == 14 else 1
+        conversions = 2 if run == 11 else 1
         sen = rsen * 1e-6
         lines.append(f"rdc run {run} rsen {rsen:.6g} conversions {conversions} duty {duty} "
                      f"vref {VREF} sen {sen:.6g} track_a 1e-07 track_x 2e-07")
