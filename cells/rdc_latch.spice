@@ -15,17 +15,19 @@ xclock_p  clock  CLK  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.
 * ------------------------------------------------------------------------------
 * SAR clock
 * ------------------------------------------------------------------------------
-* CLK_SAR rises t_d after CLK, through 400 kOhm into 0.6 pF, so the SAR
+* CLK_SAR rises t_d after CLK, through 260 kOhm into 0.6 pF, so the SAR
 * registers COMP only after the slowest decision has left the SR latch. Its
-* fall follows CLK at once. t_d need only exceed the decision, and a longer
-* one costs settling time alone: it runs from 105 ns (sf, low passives, 0 C)
-* to 190 ns (fs, high passives, 70 C). The first inverter sees the slow ramp
+* fall follows CLK at once. t_d need only exceed the decision by the 50 ns of
+* row decision_margin, and a longer one costs settling time alone: it runs
+* from 81 ns (sf, low passives, 0 C) to 122 ns (fs, high passives, 70 C).
+* With 400 kOhm, REF at 700 kOhm was 0.10 LSB from settled at ff with high
+* passives and 70 C. The first inverter sees the slow ramp
 * of the RC, so its threshold sets the spread: with minimum devices it moved
 * t_d by 9 ns (sigma) at tt and by a third between the fs and sf corners.
 * Devices of 1 um long hold the sigma near 1 ns.
 xsar_pull_p  sar_mid  clock   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
-xsar_r1      sar_mid  sar_r1  VSSA  sky130_fd_pr__res_high_po_0p35  l=201  $ 201 kOhm a segment
-xsar_r2      sar_r1   sar_rc  VSSA  sky130_fd_pr__res_high_po_0p35  l=201
+xsar_r1      sar_mid  sar_r1  VSSA  sky130_fd_pr__res_high_po_0p35  l=130  $ 130 kOhm a segment
+xsar_r2      sar_r1   sar_rc  VSSA  sky130_fd_pr__res_high_po_0p35  l=130
 xsar_pull_n  sar_rc   clock   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ fast reset when CLK falls
 xsar_cap     sar_rc   VDDA    sar_rc  VSSA  sky130_fd_pr__nfet_01v8  w=8     l=9     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ inverted below 1 V, 0.60 pF
 xsar_inv1_n  sar_b    sar_rc  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ 1 um long, for the threshold's mismatch

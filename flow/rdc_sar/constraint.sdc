@@ -20,8 +20,8 @@ create_clock -name clk -period $period [get_ports clk]
 # moves once the latch has decided after that rise. COMP is therefore launched
 # by a virtual clock that leads clk by the shortest t_d, so the time left
 # between the slowest decision and the SAR's edge is what gets timed.
-set sar_clock_delay_min 120.0   ;# t_d,min from CLK's rise to CLK_SAR
-set comp_decision_max   100.0   ;# slowest decision plus the COMP path
+set sar_clock_delay_min 75.0    ;# t_d,min from CLK's rise to CLK_SAR, 81 ns at sf
+set comp_decision_max   20.0    ;# slowest decision plus the COMP path, 8 ns at ss
 set comp_decision_min   0.0     ;# fastest decision
 
 set strobe_rise [expr {$period - $sar_clock_delay_min}]
