@@ -19,7 +19,7 @@ xclock_p  clock  CLK  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.
 * registers COMP only after the slowest decision has left the SR latch. Its
 * fall follows CLK at once. t_d need only exceed the decision by the 50 ns of
 * row decision_margin, and a longer one costs settling time alone: it runs
-* from 81 ns (sf, low passives, 0 C) to 122 ns (fs, high passives, 70 C).
+* from 81 ns (sf, low passives, 0 C) to 123 ns (fs, high passives, 70 C).
 * With 400 kOhm, REF at 700 kOhm was 0.10 LSB from settled at ff with high
 * passives and 70 C. The first inverter sees the slow ramp
 * of the RC, so its threshold sets the spread: with minimum devices it moved

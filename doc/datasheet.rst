@@ -54,12 +54,20 @@ Capacitance across R_SEN                 20                        pF
 3 Conversion sequence and timing
 ================================
 
-Every control line changes on a rising edge of CLK. The comparator decides
-while CLK is low, at a strobe of its own 0.73 to 0.90 us after CLK falls, so
-that REF and the residue have settled, holds its decision in the SR latch, and
-the logic reads it on the next rising edge. A conversion occupies the 20 cycles (40 us) of the table
-below. Cycle 0 is the idle cycle that ends on the edge that sees START, and
-with START held high a new code comes every 20 cycles.
+Every control line changes on a rising edge of CLK_SAR. The comparator
+decides on the rising edge of CLK and holds its decision in an SR latch, and
+CLK_SAR, the same edge delayed by t_d in the latch cell, registers it in the
+logic, which then moves the switch lines for the next trial. The latch is in
+reset while CLK is low. The residue and REF therefore settle from the
+CLK_SAR edge until the next rise of CLK, 2 us - t_d. t_d has one bound: it
+must exceed the latch's slowest decision plus the path of COMP to the logic,
+which row decision_margin holds to at least 50 ns. A longer t_d costs only
+settling time. CLK's fall puts the latch in reset and returns CLK_SAR low,
+and nothing is sampled on it, so CLK may be high for 0.7 to 1.3 us of its
+2 us period (35 to 65 %). A high time shorter than t_d would give the logic
+no edge. A conversion occupies the 20 cycles (40 us) of the table below.
+Cycle 0 is the idle cycle that ends on the edge that sees START, and with
+START held high a new code comes every 20 cycles.
 
 =========  ===========================================================
 Cycles     Action
@@ -75,11 +83,45 @@ Cycles     Action
            after an upper-half conversion
 =========  ===========================================================
 
+One trial is drawn below. The latch decides a few nanoseconds after CLK
+rises, COMP follows through the SR latch, and CLK_SAR registers it t_d after
+the rise. The switch lines of the next trial move on that edge, and the
+residue settles until CLK rises again.
+
+::
+
+                 decision              next decision
+                    |                        |
+    CLK        _____|~~~~~~~~~~~~~~|_________|~~~~~~
+    latch      reset| evaluate, hold| reset  | evaluate
+    CLK_SAR    _____|__t_d__|~~~~~~~|________|______
+    COMP       ======X===============================X===
+    DAC[k]     =============X============================
+                    |<t_d ->|<-- settling, 2 us - t_d ->|
+
+t_d and the time from COMP settled to the CLK_SAR edge (row
+decision_margin, with an input 0.1 LSB from the threshold) are listed
+below for 30 mismatch samples at each corner, from the decision bench in
+the run of section 5.
+
+===========  ====================  ========================
+Corner       t_d (ns)              decision_margin (ns)
+===========  ====================  ========================
+tt           96 to 99              92 to 95
+ss_cold      110 to 114            97 to 106
+ff_hot       88 to 90              86 to 88
+===========  ====================  ========================
+
+At the nominal sample the crossings record (doc/crossings.md) reads t_d from
+81 ns (sf, low passives, 1.62 V, 0 C) to 123 ns (fs, high passives, 1.98 V,
+70 C), with decision_margin at least 73 ns, because the delay's first
+inverter rests on one NMOS against one PMOS.
+
 The switch lines leave registers loaded from the decode of the next state, so
-they change together on the rising edge and carry no decode glitch. RST_N is
-asserted asynchronously and released through a two-stage synchronizer: after
-RST_N rises, START is seen from the third rising edge of CLK. A reset during a
-conversion returns the converter to tracking at once.
+they change together on the rising edge of CLK_SAR and carry no decode
+glitch. RST_N is asserted asynchronously and released through a two-stage
+synchronizer: after RST_N rises, START is seen from the third rising edge.
+A reset during a conversion returns the converter to tracking at once.
 
 SEN settles with 700 kOhm on about 22 pF, a time constant of 15.7 us. A code
 is valid only after 120 us of tracking following power-up, a step of R_SEN or
@@ -124,7 +166,7 @@ external sink must have.
 =============
 
 Every figure below comes from one run of ``.ci/run`` on a fresh clone of
-commit 8366365 on 2026-12-24, which ran ``signoff run`` whole on
+commit a9e267c on 2026-12-24, which ran ``signoff run`` whole on
 signoff/rdc.toml (SIGNOFF OPEN, every failure on the pending list) and
 signoff/rdc_cdac.toml (SIGNOFF PASS). The three corners are tt (1.8 V, 25 C),
 ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C,
@@ -140,27 +182,27 @@ The rows of the specification are listed first.
 Row                    Limit              Figure (tt, ss_cold,        View                Status
                                           ff_hot)
 =====================  =================  ==========================  ==================  ==========
-fit_error              at most 1 LSB      0.8, 0.9, 0.6 LSB           extracted core      met
+fit_error              at most 1 LSB      0.8, 0.6, 0.6 LSB           extracted core      met
 code_error_tt          at most 3 LSB      0.93 LSB at tt              extracted core      met
 conversion_cycles      at most 20         20, 20, 20                  extracted core      met
-supply_current         at most 25 uA      19.3 uA at tt               extracted core      met
+supply_current         at most 25 uA      17.2 uA at tt               extracted core      met
 supply_change          at most 1 LSB      0, 0, 0 LSB                 extracted core      met
 mirror_compliance      at most 0.1 %      0.010, 0.008, 0.015 %       schematic           met
-comparator_offset      sigma at most      1.35 mV at tt, 30 samples,  schematic           met
+comparator_offset      sigma at most      1.45 mV at tt, 30 samples,  schematic           met
                        2 mV               at 0.02 V and 0.5 V
-noise                  at most 0.47 mV    0.268 mV at ss_cold, 70 C   schematic, .noise   met
+noise                  at most 0.47 mV    0.389 mV at ss_cold, 70 C   schematic, .noise   met
                                                                       estimate
-dnl_fold               at least -0.9 LSB  -0.063 LSB, worst of 30     model               met
+dnl_fold               at least -0.9 LSB  -0.047 LSB, worst of 30     model               met
                                           samples at tt
 missing_codes          0                  0 in every sample           model               met
 model_agreement        at most 1 LSB      1 LSB at tt                 model against       met
                                                                       extracted core
 model_fit_slow         at most 0.5 LSB    0.9 LSB at ss_cold          model               unmet,
                                                                                           stretch
-logic_failures         0                  0 of 441146 checks          RTL in Icarus       met
+logic_failures         0                  0 failed checks             RTL in Icarus       met
 logic_reset_unknowns   0                  0                           RTL in Icarus       met
-flow_setup_slack       at least 0 ns      1896.6 ns                   routed logic        met
-flow_hold_slack        at least 0 ns      0.191 ns                    routed logic        met
+flow_setup_slack       at least 0 ns      52.2 ns                     routed logic        met
+flow_hold_slack        at least 0 ns      0.188 ns                    routed logic        met
 flow_violations        0                  0                           routed logic        met
 =====================  =================  ==========================  ==================  ==========
 
@@ -171,25 +213,29 @@ conditions that the design relies on.
 Row                    Limit              Figure (tt, ss_cold,        View                Status
                                           ff_hot)
 =====================  =================  ==========================  ==================  ==========
-systematic             at most 0.1 LSB    0.030, 0.083, 0.033 LSB     extracted core      met
-repeat                 at most 0.5 LSB    0.147, 0.061, 0.308 LSB     extracted core      met
-strobe_residual        at most 0.1 LSB    0.023, 0.033, 0.090 LSB     extracted core      met
-ref_settling           at most 0.1 LSB    0.028, 0.080, 0.014 LSB     extracted core      met
-fold_gap               within 0.2 LSB     -0.004, -0.014, -0.003 LSB  extracted core      met
+systematic             at most 0.1 LSB    0.043, 0.079, 0.039 LSB     extracted core      met
+repeat                 at most 0.5 LSB    0.181, 0.055, 0.473 LSB     extracted core      met
+strobe_residual        at most 0.1 LSB    0.023, 0.032, 0.026 LSB     extracted core      met
+ref_settling           at most 0.1 LSB    0.017, 0.079, 0.015 LSB     extracted core      met
+fold_gap               within 0.2 LSB     -0.013, -0.003, 0.004 LSB   extracted core      met
 op_track               at most 0.1 mV     below 4e-6 mV               extracted core      met
 op_track_supply        at most 0.1 mV     below 2e-6 mV               extracted core      met
-fold_step              at most 0.2 LSB    0.024, 0.020, 0.027 LSB     extracted core      met
+fold_step              at most 0.2 LSB    0.024, 0.021, 0.027 LSB     extracted core      met
 fold_step_spread       sigma at most      0.0015 LSB at tt,           extracted core      met
                        0.22 LSB           30 samples
-fold_step_drawn        at most 0.2 LSB    0.032, 0.027, 0.037 LSB     extracted core      met
+fold_step_drawn        at most 0.2 LSB    0.034 LSB worst (ff_hot)    extracted core      met
                                                                       alone
 tail_headroom          at least 0.15 V    0.476, 0.220, 0.776 V       schematic           met
 tail_headroom_track    at least 0.15 V    0.068 V at ss_cold          schematic           unmet
 comparator_sign        1                  1, 1, 1                     schematic           met
-offset_shift           at most 0.15 mV    0.063 mV, worst of 30       schematic           met
+offset_shift           at most 0.15 mV    0.030 mV, worst of 30       schematic           met
                                           samples at tt
-strobe_delay           at most 950 ns     1000 ns (no strobe),        schematic           unmet
-                                          ss_cold sample 14 of 30
+undecided_trials       0                  0, 0, 0                     extracted core      met
+duty_change            at most 1 LSB      0, 0, 0 LSB                 extracted core      met
+comparator_memory      at most 0.15 mV    0.031 mV, worst of 90       schematic           met
+                                          samples (tt sample 5)
+decision_margin        at least 50 ns     85.7 ns, worst of 90        schematic           met
+                                          samples (ff_hot sample 25)
 =====================  =================  ==========================  ==================  ==========
 
 Rows systematic, repeat and fold_gap read the code extended by the residue left
@@ -205,31 +251,37 @@ row fold_step_drawn.
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so the noise is an estimate from ``.noise`` at the operating point, referred to
-A at R_SEN = 700 kOhm and integrated from 1 Hz to 1 GHz. kT/C stands in for
+A and integrated from 1 Hz to 1 GHz. The mirror, the bias sink on IBIAS and
+R_REF are taken at 200 and 700 kOhm. C_S holds V_SEN - V_REF from the hold,
+and the array weighs V_REF again at every decision, so REF's own change
+between the sampling instant and each decision is added, with the
+correlation of SEN and REF bounded from their spectra. kT/C stands in for
 sampling, and kT/C on the latch's integrating nodes, referred through the
-preamplifier's gain, stands in for the latch. The parts below are from the run
-of section 5 at ss_cold and 70 C.
+preamplifier's gain, stands in for the latch. The parts below are from the
+run of section 5 at ss_cold and 70 C.
 
 ==============================  ===========  ====================================
 Source                          rms (mV)     Note
 ==============================  ===========  ====================================
-Mirror outputs and R_REF        0.243        R_REF alone 0.065
+Mirror, bias sink and R_REF,    0.372        mirror outputs 0.352, sink alone
+ratio over the decisions                     0.255, R_REF alone 0.065, REF's
+                                             change to a decision 0.389
 Sampling on C_S and the array   0.061        bottom plate and top-plate parasitic
 Preamplifier                    0.061
 Latch                           0.063        kT/C, reads high
-Total at the input              0.268        sampling and comparator divided by
+Total at the input              0.389        sampling and comparator divided by
                                              the array gain, 0.943
 ==============================  ===========  ====================================
 
 The model draws a seeded Gaussian noise at every decision with the sigma of
-this estimate at its own corner (0.261 mV at tt).
+this estimate at its own corner and temperature.
 
 7 Current and energy
 ====================
 
-The analog supply draws 19.3 uA at tt while converting (row supply_current,
+The analog supply draws 17.2 uA at tt while converting (row supply_current,
 the mean over one conversion of the sweep), so one conversion of 40 us takes
-1.39 nJ from VDDA. The mirror and R_REF draw their currents while tracking too.
+1.24 nJ from VDDA. The mirror and R_REF draw their currents while tracking too.
 The current of VDDD is not simulated: the SAR logic runs in d_cosim, and only
 its kit buffers are transistors.
 
@@ -255,7 +307,7 @@ h_a h_x             shift of A when B drops and swing of X at full        benche
 weights             weight0 to weight7 and weight_dummy, from pairs of    benches/cdac_mismatch.sp
                     codes that put X at nearly the same level,
                     extracted core
-offsets             offset_msb and offset_fold, from offset searches at   benches/model/comparator.sp
+offsets             offset_msb and offset_fold, from offset searches at   benches/comparator.sp
                     common mode V_REF and 0.02 V, less the sampling
                     error read by the cdac deck
 noise_sigma         .noise estimate, as in section 6                      benches/noise.sp
@@ -268,10 +320,10 @@ full-scale trial and the model takes it off both comparator offsets, so that
 the model flips where the converter does. In runs of the agreement bench at tt
 made while the model was built (not part of CI), the noiseless model read 0.41
 to 0.53 LSB above the unquantized transistor codes without this correction,
-and 0.03 LSB below to 0.10 LSB above with it. In the run of section 5 the model and the transistors gave the
-same code at nine of the 11 resistances and differed by one code at 200 kOhm
-(transistors 116.92 unquantized) and at 350 kOhm (205.02), both within 0.1 LSB
-of a transition.
+and 0.03 LSB below to 0.10 LSB above with it. In the run of section 5 the
+model, with its decision noise of 0.368 mV, gave the transistors' code at
+eight of the 11 resistances and differed by one code at 200 kOhm
+(transistors 116.94 unquantized), 250 kOhm (146.29) and 350 kOhm (205.03).
 
 At ss_cold the model's endpoint-fit error is 0.9 LSB, which misses the stretch
 row of 0.5 LSB. The residuals step by -0.3 LSB from one resistance to the next,
@@ -283,12 +335,10 @@ noiseless model of each of 30 mismatch samples and reads the DNL of codes 255
 and 256, so the DNL is resolved in steps of 1/64 LSB. The comparator offsets
 that feed it are found to 62.5 uV (0.04 LSB).
 
-The record ``make model-linearity`` (doc/model_linearity.md, on commit
-c6d2553, whose circuit 8366365 keeps) ramped every code of the model over 30
-mismatch samples at each corner. At tt and ff_hot the worst DNL was 0.11 LSB
-and the worst INL 0.08 LSB, with no missing code. At ss_cold three samples read
-a DNL of 4.7 LSB at the fold, because the latch strobed too late in those
-samples for the comparator search that feeds the model (section 11).
+The record ``make model-linearity`` (doc/model_linearity.md, on the circuit
+of commit a9e267c) ramped every code of the model over 30 mismatch samples at
+each corner. No sample lost a code, the worst DNL was -0.078 LSB at every
+corner and the worst INL 0.076 LSB (ff_hot).
 
 9 Logic
 =======
@@ -338,24 +388,26 @@ The plots of the transfer, the error and the fold are made by
 
 The items below stay unmet and are listed in signoff/pending.
 
-=====================  =============================================================
-Item                   Reason
-=====================  =============================================================
-tail_headroom_track    0.068 V at ss_cold against at least 0.15 V. The pfet_01v8
-                       input pair needs 0.85 V of V_SG at 1 uA a device at 1.62 V,
-                       ss, 0 C, which leaves the tail 0.07 V at the 0.70 V
-                       common mode of tracking at 700 kOhm. The REF disturbance
-                       that this caused is removed by the tail's own diode (row
-                       ref_settling). Three attempts with the same gate area were
-                       taken back (Design failures, sections 11 and 16).
-model_fit_slow         0.9 LSB at ss_cold against the stretch goal of 0.5 LSB,
-                       from the quantization of the 11 codes (section 8).
-strobe_delay           The latch's strobe comes 0.73 to 0.90 us after CLK falls,
-                       set by an RC that ends in a minimum-size inverter. Its
-                       threshold spreads the delay with a sigma of 38 ns at
-                       ss_cold, and one mismatch sample of 30 has no strobe
-                       before CLK rises, so the converter can miss a decision
-                       there. Larger inverters met the row but moved
-                       offset_shift at tt out of its limit (Design failures,
-                       section 22).
-=====================  =============================================================
+======================  =============================================================
+Item                    Reason
+======================  =============================================================
+tail_headroom_track     0.068 V at ss_cold against at least 0.15 V. The pfet_01v8
+                        input pair needs 0.85 V of V_SG at 1 uA a device at 1.62 V,
+                        ss, 0 C, which leaves the tail 0.07 V at the 0.70 V
+                        common mode of tracking at 700 kOhm. The REF disturbance
+                        that this caused is removed by the tail's own diode (row
+                        ref_settling). Three attempts with the same gate area were
+                        taken back (Design failures, sections 11 and 16), so
+                        the row is marked out of reach. Row tail_headroom, at
+                        the 0.52 V where the MSB near the fold is decided, is met.
+model_fit_slow          0.9 LSB at ss_cold against the stretch goal of 0.5 LSB,
+                        from the quantization of the 11 codes (section 8).
+drawn_core_shield       The drawn core has no VSSA metal5 shield over A and X,
+                        its A and X pins are labels inside the cell, and it has
+                        no abstract with obstructions. Not built yet.
+model_record_older_mim  The model's linearity record repeated with the kit's
+                        older MIM mismatch figure. Not built yet.
+mirror_ratio_spread     The 1:4 mirror ratio of SEN to REF is schematic, with no
+                        common-centroid layout and no row on its spread over
+                        mismatch. Not built yet.
+======================  =============================================================

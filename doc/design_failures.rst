@@ -419,6 +419,14 @@ sweep counts the trials in which the latch had not decided at that edge
 (row undecided_trials) and converts 450 kOhm with CLK high for 35 % and
 65 % of its period (row duty_change).
 
+The memory of section 22 was not traced to one device. With the decision
+on CLK's rise the latch resets for a whole half period before each
+decision, and the comparator bench finds the threshold right after a
+decision at +16 mV equal to the one right after -16 mV, within the search's
+bracket of 31 uV, in every one of 30 samples at tt, ss_cold and ff_hot (row
+comparator_memory, at most 0.031 mV in the run that the README names). Row
+offset_shift reads at most 0.030 mV at tt in that run.
+
 24 Reset kick held on the preamp's load bias
 =============================================
 
@@ -444,4 +452,18 @@ and the latch keeps its reset on CLK's fall.
 
 Four MOS capacitors of 0.88 pF now hold load_gate, so the kick that
 reaches it is divided by six. In a conversion at 200 kOhm the residue's
-last two steps at state 7 fell from 20 and 17 uV to 0.1 and 1.2 uV.
+last two steps at state 7 fell from 20 and 17 uV to 0.1 and 1.2 uV, and
+strobe_residual reads 0.023, 0.032 and 0.026 LSB at tt, ss_cold and ff_hot
+in the run that the README names.
+
+25 CLK_SAR delay shortened for REF's settling
+==============================================
+
+The crossings record (doc/crossings.md) found REF at 700 kOhm 0.1025 LSB
+from settled at the decision at ff with high passives and 70 C, against at
+most 0.1, with t_d at 180 ns there. REF settles from the CLK_SAR edge until
+CLK rises again, so every nanosecond of t_d beyond the decision is taken
+from it. The delay's resistor is now 260 kOhm instead of 400 kOhm. At that
+crossing t_d is 118 ns and REF reads 0.071 LSB, and at sf with low passives
+and 0 C, where the delay is shortest, t_d is 81 ns and decision_margin
+73 ns against at least 50.

@@ -296,7 +296,9 @@ signoff/pending.
      - The comparator bench's searches from above and below disagreed by
        up to 1.7 mV at tt once the strobe moved by 20 to 40 ns.
      - serious
-     - The source was found and removed (Design failures, section 23).
+     - The decision moved onto CLK's rise, so the latch resets for a whole
+       half period before each decision (Design failures, section 23). The
+       late strobe's memory was not traced to one device.
      - row comparator_memory (comparator bench, 30 samples at tt, ss_cold
        and ff_hot)
    * - D5

@@ -42,76 +42,78 @@ rtl/rdc_model.sv fed from block simulations of the same netlists, the
 logic rows from the RTL in Icarus, and the flow rows from the routed logic.
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit
-8366365 on 2026-12-24, which ran `signoff run` whole on signoff/rdc.toml
-and signoff/rdc_cdac.toml and ended SIGNOFF OPEN (converter, every failure
-on the pending list) and SIGNOFF PASS (drawn core), exit 0.
+a9e267c on 2026-12-24, with an empty HOME, which ran `signoff run` whole on
+signoff/rdc.toml and signoff/rdc_cdac.toml and ended SIGNOFF OPEN
+(converter, every failure on the pending list) and SIGNOFF PASS (drawn
+core), exit 0. Later commits change only documents, records and
+comments.
 
 | Row | Limit | Worst, at | Over the corners | View | Status |
 |---|---|---|---|---|---|
-| fit_error | at most 1 LSB | 0.9 LSB, ss_cold | 0.6 to 0.9 | extracted core | met |
+| fit_error | at most 1 LSB | 0.8 LSB, tt | 0.6 to 0.8 | extracted core | met |
 | code_error_tt | at most 3 LSB | 0.93 LSB, tt | tt only | extracted core | met |
 | conversion_cycles | at most 20 | 20, every corner | 20 | extracted core | met |
-| supply_current | at most 25 uA | 19.3 uA, tt | tt only | extracted core | met |
+| supply_current | at most 25 uA | 17.2 uA, tt | tt only | extracted core | met |
 | supply_change | at most 1 LSB | 0 LSB | 0 at every corner | extracted core | met |
 | mirror_compliance | at most 0.1 % | 0.0152 %, ff_hot | 0.0081 to 0.0152 | schematic | met |
-| comparator_offset | sigma at most 2 mV | 1.35 mV, tt, 30 samples | 1.35 at cm 0.02 and 0.5 V | schematic | met |
-| noise | at most 0.47 mV | 0.268 mV, ss_cold at 70 C | ss_cold only | schematic, .noise estimate | met |
-| dnl_fold | at least -0.9 LSB | -0.063 LSB, tt sample 21 | tt, 30 samples | model | met |
+| comparator_offset | sigma at most 2 mV | 1.45 mV, tt, 30 samples | 1.45 at cm 0.02 and 0.5 V | schematic | met |
+| noise | at most 0.47 mV | 0.389 mV, ss_cold at 70 C | ss_cold only | schematic, .noise estimate | met |
+| dnl_fold | at least -0.9 LSB | -0.047 LSB, tt sample 29 | tt, 30 samples | model | met |
 | missing_codes | 0 | 0 | 0 in every sample | model | met |
 | model_agreement | at most 1 LSB | 1 LSB, tt | tt only | model against extracted core | met |
 | model_fit_slow (stretch) | at most 0.5 LSB | 0.9 LSB, ss_cold | ss_cold only | model | unmet, listed |
-| logic_failures | 0 | 0 of 441146 checks | no corner | RTL, Icarus | met |
+| logic_failures | 0 | 0 | no corner | RTL, Icarus | met |
 | logic_reset_unknowns | 0 | 0 | no corner | RTL, Icarus | met |
-| flow_setup_slack | at least 0 ns | 1896.6 ns | slow and fast | routed logic | met |
-| flow_hold_slack | at least 0 ns | 0.191 ns | slow and fast | routed logic | met |
+| flow_setup_slack | at least 0 ns | 52.2 ns | slow and fast | routed logic | met |
+| flow_hold_slack | at least 0 ns | 0.188 ns | slow and fast | routed logic | met |
 | flow_violations | 0 | 0 | | routed logic | met |
-| systematic | at most 0.1 LSB | 0.083 LSB, ss_cold | 0.030 to 0.083 | extracted core | met |
-| repeat | at most 0.5 LSB | 0.31 LSB, ff_hot | 0.061 to 0.31 | extracted core | met |
-| strobe_residual | at most 0.1 LSB | 0.090 LSB, ff_hot | 0.023 to 0.090 | extracted core | met |
-| ref_settling | at most 0.1 LSB | 0.080 LSB, ss_cold | 0.014 to 0.080 | extracted core | met |
-| fold_gap | within 0.2 LSB | -0.014 LSB, ss_cold | -0.003 to -0.014 | extracted core | met |
-| fold_step | at most 0.2 LSB | 0.027 LSB, ff_hot | 0.020 to 0.027 | extracted core | met |
+| systematic | at most 0.1 LSB | 0.079 LSB, ss_cold | 0.039 to 0.079 | extracted core | met |
+| repeat | at most 0.5 LSB | 0.47 LSB, ff_hot | 0.055 to 0.47 | extracted core | met |
+| strobe_residual | at most 0.1 LSB | 0.032 LSB, ss_cold | 0.023 to 0.032 | extracted core | met |
+| ref_settling | at most 0.1 LSB | 0.079 LSB, ss_cold | 0.015 to 0.079 | extracted core | met |
+| undecided_trials | 0 | 0 | 0 at every corner | extracted core | met |
+| duty_change | at most 1 LSB | 0 LSB | 0 at every corner | extracted core | met |
+| fold_gap | within 0.2 LSB | -0.013 LSB, tt | -0.013 to 0.004 | extracted core | met |
+| fold_step | at most 0.2 LSB | 0.027 LSB, ff_hot | 0.021 to 0.027 | extracted core | met |
 | fold_step_spread | sigma at most 0.22 LSB | 0.0015 LSB, tt, 30 samples | tt only | extracted core | met |
-| fold_step_drawn | at most 0.2 LSB | 0.037 LSB, ff_hot | 0.027 to 0.037 | extracted core alone | met |
+| fold_step_drawn | at most 0.2 LSB | 0.034 LSB, ff_hot | 0.024 to 0.034 | extracted core alone | met |
 | op_track, op_track_supply | at most 0.1 mV | 3.3e-6 mV, ss_cold | | extracted core | met |
 | tail_headroom | at least 0.15 V | 0.220 V, ss_cold | 0.220 to 0.776 | schematic | met |
-| tail_headroom_track | at least 0.15 V | 0.068 V, ss_cold | ss_cold only | schematic | unmet, pending |
+| tail_headroom_track | at least 0.15 V | 0.068 V, ss_cold | ss_cold only | schematic | unmet, out of reach |
 | comparator_sign | 1 | 1 at every corner | | schematic | met |
-| offset_shift | at most 0.15 mV | 0.063 mV, tt, 30 samples | | schematic | met |
-| strobe_delay | at most 950 ns | 1000 ns (no strobe in the half cycle), ss_cold sample 14 | 686 to 1000 over 90 samples | schematic | unmet, pending |
+| offset_shift | at most 0.15 mV | 0.030 mV, tt sample 8 | tt, 30 samples | schematic | met |
+| comparator_memory | at most 0.15 mV | 0.031 mV, tt sample 5 | 0 to 0.031 over 90 samples | schematic | met |
+| decision_margin | at least 50 ns | 85.7 ns, ff_hot sample 25 | 85.7 to 106.2 over 90 samples | schematic | met |
 
-Rows systematic to strobe_delay are the project's own (signoff/rdc.toml
+Rows systematic to decision_margin are the project's own (signoff/rdc.toml
 and signoff/rdc_cdac.toml); the others are the specification's. The drawn
 core passes DRC (KLayout deck and Magic's full rules) and LVS (682
-devices), and is 16641 um2. Five planted faults are caught: a top-plate
-strap run into the dummy ring (LVS) and A's exit run over the array's
-plate buses (fold_step_drawn) in the layout; the latch's outputs crossed
-(comparator_sign) and the dummy unit's driver tied to VSSA (dnl_fold,
--0.969 LSB) in the circuits; and COMP read with the wrong sign in the bit
-trials (logic_failures) in the logic.
+devices). Five planted
+faults are caught: a top-plate strap run into the dummy ring (LVS) and A's
+exit run over the array's plate buses (fold_step_drawn) in the layout; the
+latch's outputs crossed (comparator_sign) and the dummy unit's driver tied
+to VSSA (dnl_fold, -0.969 LSB) in the circuits; and COMP read with the
+wrong sign in the bit trials (logic_failures, 69149 failed checks) in the
+logic.
 
-The run on 8366365 took 21 min 48 s of wall time and 126 CPU-minutes
-(user and system time of `.ci/run`) on 8 cores, within the 180
-CPU-minutes that a 2-core machine allows in 120 minutes (signoff/rdc.toml
-1290 s, of which the planted faults took 338 s, signoff/rdc_cdac.toml 8 s).
-One conversion (43 us of transient) takes about 60 s of one core with the
-extracted core at tt.
+The run on a9e267c took 28 min 47 s of wall time and 148.8 CPU-minutes of
+user time (2.0 of system time), as `.ci/run` prints at its end, on 8
+cores. That is within the 180 CPU-minutes that a 2-core machine allows in
+120 minutes. signoff/rdc.toml took 1706 s, of which the planted faults
+took 389 s, and signoff/rdc_cdac.toml 9 s.
 
 Records made outside CI are listed here with their runs. `make crossings`
-ran the block benches at six crossings of the corners and met every row
-(doc/crossings.md, on the circuit of commit 26d65cd, which later commits
-leave unchanged). `make sweep-mismatch` converted the sweep at tt on three
-fixed-seed mismatch samples with the extracted core, on commit e5db298,
-before the logic's output registers and reset synchronizer were added,
-and met every row of the sweep in each: fit_error 0.5 LSB, systematic
-0.023, 0.031 and 0.028 LSB, repeat 0.173, 0.165 and 0.172 LSB. `make
-model-linearity` ramped every code on the model at each corner over 30
-mismatch samples on commit c6d2553, whose circuit 8366365 keeps
-(doc/model_linearity.md). It met every sample at tt and ff_hot (worst DNL
-0.11 LSB, worst INL 0.08 LSB, no missing code), but at ss_cold three
-samples read a DNL of 4.7 LSB at the fold, because the latch's strobe
-came too late in those samples for the comparator search that feeds the
-model (Design failures, section 22, and row strobe_delay).
+ran the block benches at 14 crossings of transistor corner, passive
+corner, supply and temperature, the kit's fs and sf corners among them
+with the latch's benches, and met every row at every crossing
+(doc/crossings.md, on the circuit of commit a9e267c). t_d runs there from
+81 ns (sf, low passives, 0 C) to 123 ns (fs, high passives, 70 C), and the
+latch decides in every trial. `make model-linearity` ramped every code on
+the model at each corner over 30 mismatch samples on the same circuit
+(doc/model_linearity.md): no sample lost a code, and the worst DNL was
+-0.078 LSB and the worst INL 0.076 LSB. `make sweep-mismatch` was last run
+on commit e5db298, before the change of decision timing, and its figures
+are not repeated here.
 
 ## 2 Views
 
@@ -124,7 +126,7 @@ The views of each block are listed below. Only rdc_cdac is drawn.
 | rdc_cdac | cells/rdc_cdac.spice | layout/rdc_cdac.tcl (Magic) | benches/cdac.sp, benches/cdac_mismatch.sp, benches/cdac_drawn.sp |
 | rdc_cdac_drive | cells/rdc_cdac_drive.spice | | benches/cdac.sp |
 | rdc_preamp | cells/rdc_preamp.spice | | benches/comparator.sp, benches/noise.sp |
-| rdc_latch | cells/rdc_latch.spice | | benches/comparator.sp |
+| rdc_latch | cells/rdc_latch.spice | | benches/comparator.sp, benches/decision.sp |
 | rdc_core | cells/rdc_core.spice | | benches/sweep.sp, benches/supply.sp |
 | rdc_top | cells/rdc_top.spice | | benches/sweep.sp, benches/supply.sp |
 | rdc_sar | rtl/rdc_sar.sv, rtl/rdc_sar_cosim.v | flow/ (stock OpenROAD flow, built in build/) | benches/sweep.sp, benches/logic/ |
@@ -156,6 +158,44 @@ The pins of rdc_top are listed below.
 | START | input | VDDD | starts a conversion; held high, conversions repeat |
 | DONE | output | VDDD | high for the cycle in which CODE is new |
 | CODE[8:0] | output | VDDD | conversion result |
+
+The comparator decides on the rising edge of CLK, and the logic registers
+the decision on CLK_SAR, the same edge delayed by t_d in the latch cell.
+Every switch line moves on CLK_SAR, so the residue settles for 2 us - t_d
+before the next decision, and CLK may be high for 0.7 to 1.3 us of its
+period. A conversion takes the 20 cycles below.
+
+| Cycles | Action |
+|---|---|
+| 0 to 8 | A, X and the array's bottom plates track SEN, B on REF |
+| 9 | hold: the top-plate switches open, B returns to REF, bottom plates to VSSA |
+| 10 | MSB trial, every bottom plate and the dummy on REF |
+| 11 | MSB read, B to VSSA if it is set, bit-7 trial |
+| 12 to 18 | bits 6 to 0, one a cycle |
+| 19 | bit 0 read, CODE valid and DONE high |
+
+One trial is drawn below.
+
+```
+                 decision              next decision
+                    |                        |
+    CLK        _____|~~~~~~~~~~~~~~|_________|~~~~~~
+    latch      reset| evaluate, hold| reset  | evaluate
+    CLK_SAR    _____|__t_d__|~~~~~~~|________|______
+    COMP       ======X===============================X===
+    DAC[k]     =============X============================
+                    |<t_d ->|<-- settling, 2 us - t_d ->|
+```
+
+t_d and the margin from COMP settled to the CLK_SAR edge (row
+decision_margin, input 0.1 LSB from the threshold) over 30 mismatch
+samples are given below, from the decision bench in the run of section 1.
+
+| Corner | t_d | decision_margin |
+|---|---|---|
+| tt | 96 to 99 ns | 92 to 95 ns |
+| ss_cold | 110 to 114 ns | 97 to 106 ns |
+| ff_hot | 88 to 90 ns | 86 to 88 ns |
 
 A conversion follows a step of R_SEN, or power-up, only after 120 us of
 tracking (7.5 time constants of 700 kOhm on 22 pF). The external bias sink
@@ -208,15 +248,17 @@ pins, figures, noise, current and plots.
 
 ## 5 Open items
 
-Three rows stay unmet, each in `signoff/pending` with its reason.
-tail_headroom_track reads 0.068 V at ss_cold against at least 0.15 V,
-after three attempts that were taken back (Design failures, sections 11
-and 16). strobe_delay reads 1000 ns at ss_cold, where one mismatch sample
-of 30 has no latch strobe before CLK rises and two more come within
-60 ns of it, so the converter can miss a decision there. Two attempts with
-a larger inverter at the end of the strobe delay met the row but moved
-offset_shift at tt out of its limit, and were taken back (Design
-failures, section 22). The stretch row model_fit_slow reads 0.9 LSB at ss_cold against
-0.5 LSB, which is the quantization of the 11 codes after the endpoint fit.
-The tracking time that keeps single-conversion accuracy with START held
-high (about 45 us) is an estimate and was not simulated.
+Every open item is a row of `signoff/pending` with its reason.
+tail_headroom_track reads 0.068 V at ss_cold against at least 0.15 V. It
+is marked out of reach after three attempts that were taken back (Design
+failures, sections 11 and 16), and row tail_headroom, taken at 0.52 V
+where the MSB near the fold is decided, is met. The stretch row
+model_fit_slow reads 0.9 LSB at ss_cold against 0.5 LSB, which is the
+quantization of the 11 codes after the endpoint fit. Three findings of the
+design review are not built yet: the drawn core's metal5 shield, edge pins
+and abstract (drawn_core_shield), the model's record repeated with the
+kit's older MIM mismatch figure (model_record_older_mim), and the mirror
+drawn in common centroid with a row on its ratio spread
+(mirror_ratio_spread). The tracking time that keeps single-conversion
+accuracy with START held high (about 45 us) is an estimate and was not
+simulated.

@@ -12,6 +12,6 @@ worst sample of each corner.
 
 | Corner | Samples | Worst DNL (LSB) | Worst INL (LSB) | DNL at the fold (LSB) | Missing codes |
 |---|---|---|---|---|---|
-| tt | 30 | 0.109 | 0.072 | -0.062 | 0 |
-| ss_cold | 30 | 4.695 | 2.358 | -0.031 | 0 |
-| ff_hot | 30 | 0.109 | 0.077 | -0.078 | 0 |
+| tt | 30 | -0.078 | 0.060 | -0.047 | 0 |
+| ss_cold | 30 | -0.078 | -0.055 | -0.031 | 0 |
+| ff_hot | 30 | -0.078 | 0.076 | -0.078 | 0 |
