@@ -98,9 +98,13 @@ logic.
 
 The run on a9e267c took 28 min 47 s of wall time and 148.8 CPU-minutes of
 user time (2.0 of system time), as `.ci/run` prints at its end, on 8
-cores. That is within the 180 CPU-minutes that a 2-core machine allows in
-120 minutes. signoff/rdc.toml took 1706 s, of which the planted faults
-took 389 s, and signoff/rdc_cdac.toml 9 s.
+cores. signoff/rdc.toml took 1706 s, of which the planted faults took 389 s, and
+signoff/rdc_cdac.toml 9 s. A second run of `.ci/run`, on a fresh clone of
+commit ac5dab7 (documents, records and one comment changed), gave the same
+figures in every row, in 31 min 46 s of wall time and 164.1 CPU-minutes
+of user time (2.2 of system time). The two runs bound the cost at 149 to
+164 CPU-minutes, within the 180 that a 2-core machine allows in 120
+minutes.
 
 Records made outside CI are listed here with their runs. `make crossings`
 ran the block benches at 14 crossings of transistor corner, passive
