@@ -21,10 +21,10 @@ xclock_p  clock  CLK  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.
 * row decision_margin, and a longer one costs settling time alone: it runs
 * from 81 ns (sf, low passives, 0 C) to 123 ns (fs, high passives, 70 C).
 * With 400 kOhm, REF at 700 kOhm was 0.10 LSB from settled at ff with high
-* passives and 70 C. The first inverter sees the slow ramp
-* of the RC, so its threshold sets the spread: with minimum devices it moved
-* t_d by 9 ns (sigma) at tt and by a third between the fs and sf corners.
-* Devices of 1 um long hold the sigma near 1 ns.
+* passives and 70 C. The first inverter sees the slow ramp of the RC, so its
+* threshold sets the spread: with minimum devices it moved t_d by 9 ns
+* (sigma) at tt and by a third between the fs and sf corners. Devices of
+* 1 um long hold the sigma near 1 ns.
 xsar_pull_p  sar_mid  clock   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
 xsar_r1      sar_mid  sar_r1  VSSA  sky130_fd_pr__res_high_po_0p35  l=130  $ 130 kOhm a segment
 xsar_r2      sar_r1   sar_rc  VSSA  sky130_fd_pr__res_high_po_0p35  l=130
