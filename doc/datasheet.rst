@@ -130,11 +130,14 @@ plates on VSSA, without the plate raise of the last cycle, so the same 120 us
 apply after it. With START held high, conversions follow one another every 20
 cycles, each after nine cycles (18 us) of tracking. Each return to tracking
 draws charge from SEN into the parasitics of X and of the array's switches, and
-at 700 kOhm the second of two back-to-back conversions differs from the first
-by at most the figure of row repeat (section 5). For the accuracy of single
-conversions, START is held low for about 14 cycles more between conversions,
-so that the converter tracks for about 45 us in all. That time is an estimate
-from the decay of the dip (700 kOhm on 20.4 pF) and was not simulated.
+at 700 kOhm SEN has not quite recovered when the next sample is taken. Row
+repeat compares back-to-back conversions at 700 kOhm alone, the second against
+the first (section 5), and no row bounds them elsewhere in the range. The
+figures of section 5 are those of single conversions. For that accuracy, START
+is held low for 17 cycles more between conversions, so that the converter
+tracks for about 52 us in all. That time is an estimate and was not simulated:
+the dip decays with 700 kOhm on 20.4 pF (14.3 us), and 32 us more brings the
+worst figure of row repeat, 0.473 LSB at ff_hot, under 0.05 LSB.
 
 4 Pins
 ======
@@ -174,7 +177,9 @@ resistors and capacitors low). The view column says which netlist made the
 figure: the extracted core is the drawn rdc_cdac extracted with capacitance and
 every other block as a schematic with junction areas and estimated wire loads,
 with the SAR logic in d_cosim. The model is rtl/rdc_model.sv fed from block
-simulations of that netlist at the same corner and mismatch sample.
+simulations of that netlist at the same corner and mismatch sample. Rows
+fit_error, code_error_tt and systematic read one conversion at each
+resistance, the first after SEN has settled in track.
 
 The rows of the specification are listed first.
 

@@ -156,9 +156,9 @@ named.
        lining under the array's rows is now tied to the well of the
        array, which is SEN, instead of VSSA, so a return to tracking no
        longer recharges it from SEN (Design failures, section 15). With
-       the extracted core the second conversion stands at most 0.33 LSB
-       from the first, at ff_hot.
-     - row repeat (sweep, every corner, extracted core)
+       the extracted core the second conversion stands at most 0.473 LSB
+       from the first, at ff_hot (run on a9e267c).
+     - row repeat (sweep at 700 kOhm only, every corner, extracted core)
    * - L3
      - The converter keeps a bit at A - X of -0.34 mV at tt and -0.70 mV
        at ss_cold, while the comparator bench reads no offset.

@@ -68,7 +68,7 @@ comments.
 | flow_hold_slack | at least 0 ns | 0.188 ns | slow and fast | routed logic | met |
 | flow_violations | 0 | 0 | | routed logic | met |
 | systematic | at most 0.1 LSB | 0.079 LSB, ss_cold | 0.039 to 0.079 | extracted core | met |
-| repeat | at most 0.5 LSB | 0.47 LSB, ff_hot | 0.055 to 0.47 | extracted core | met |
+| repeat | at most 0.5 LSB | 0.473 LSB, ff_hot | 0.055 to 0.473 | extracted core | met |
 | strobe_residual | at most 0.1 LSB | 0.032 LSB, ss_cold | 0.023 to 0.032 | extracted core | met |
 | ref_settling | at most 0.1 LSB | 0.079 LSB, ss_cold | 0.015 to 0.079 | extracted core | met |
 | undecided_trials | 0 | 0 | 0 at every corner | extracted core | met |
@@ -85,8 +85,10 @@ comments.
 | comparator_memory | at most 0.15 mV | 0.031 mV, tt sample 5 | 0 to 0.031 over 90 samples | schematic | met |
 | decision_margin | at least 50 ns | 85.7 ns, ff_hot sample 25 | 85.7 to 106.2 over 90 samples | schematic | met |
 
-Rows systematic to decision_margin are the project's own (signoff/rdc.toml
-and signoff/rdc_cdac.toml); the others are the specification's. The drawn
+Rows fit_error, code_error_tt and systematic read one conversion at each
+resistance, the first after SEN has settled in track. Rows systematic to
+decision_margin are the project's own (signoff/rdc.toml and
+signoff/rdc_cdac.toml); the others are the specification's. The drawn
 core passes DRC (KLayout deck and Magic's full rules) and LVS (682
 devices). Five planted
 faults are caught: a top-plate strap run into the dummy ring (LVS) and A's
@@ -209,14 +211,15 @@ With START held high, conversions follow each other after nine track
 cycles (18 us). Each return to tracking after an upper-half conversion
 draws charge from SEN into the parasitics of X and of the array's
 switches, and at 700 kOhm SEN has not quite recovered when the next
-sample is taken. The row repeat bounds the difference between the first
-and the second of two conversions at 700 kOhm: 0.146 LSB at tt, 0.062 LSB
-at ss_cold and 0.326 LSB at ff_hot (table of results). For the figures of
-single conversions, hold START low for about 14 cycles more between
-conversions, so that the converter tracks about 45 us in all. That time is
-estimated, not simulated: the dip decays with 700 kOhm on 20.4 pF
-(14.3 us), and 27 us more brings the worst measured difference, 0.33 LSB,
-under 0.05 LSB.
+sample is taken. Row repeat compares back-to-back conversions at 700 kOhm
+alone, the second against the first: 0.181 LSB at tt, 0.055 LSB at
+ss_cold and 0.473 LSB at ff_hot (table of results). No row bounds
+back-to-back conversions elsewhere in the range, and the accuracy figures
+of the table are those of single conversions. For that accuracy, hold
+START low for 17 cycles more between conversions, so that the converter
+tracks about 52 us in all. That time is estimated, not simulated: the dip
+decays with 700 kOhm on 20.4 pF (14.3 us), and 32 us more brings the
+worst measured difference, 0.473 LSB, under 0.05 LSB.
 
 ## 4 Use
 
@@ -264,5 +267,5 @@ and abstract (drawn_core_shield), the model's record repeated with the
 kit's older MIM mismatch figure (model_record_older_mim), and the mirror
 drawn in common centroid with a row on its ratio spread
 (mirror_ratio_spread). The tracking time that keeps single-conversion
-accuracy with START held high (about 45 us) is an estimate and was not
+accuracy with START held high (about 52 us) is an estimate and was not
 simulated.
