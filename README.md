@@ -101,12 +101,14 @@ logic.
 The run on a9e267c took 28 min 47 s of wall time and 148.8 CPU-minutes of
 user time (2.0 of system time), as `.ci/run` prints at its end, on 8
 cores. signoff/rdc.toml took 1706 s, of which the planted faults took 389 s, and
-signoff/rdc_cdac.toml 9 s. A second run of `.ci/run`, on a fresh clone of
-commit ac5dab7 (documents, records and one comment changed), gave the same
-figures in every row, in 31 min 46 s of wall time and 164.1 CPU-minutes
-of user time (2.2 of system time). The two runs bound the cost at 149 to
-164 CPU-minutes, within the 180 that a 2-core machine allows in 120
-minutes.
+signoff/rdc_cdac.toml 9 s. Two later runs of `.ci/run`, each on a fresh
+clone with documents, records and comments changed, gave the same figures
+in every row. The run on ac5dab7 took 31 min 46 s of wall time and 164.1
+CPU-minutes of user time (2.2 of system time). The run on 2ebca82 took
+33 min 3 s and 176.8 CPU-minutes of user time (2.4 of system time), with
+signoff/rdc.toml at 1956 s and signoff/rdc_cdac.toml at 10 s. The three
+runs put the cost at 149 to 177 CPU-minutes, within the 180 that a 2-core
+machine allows in 120 minutes, but with little room to spare.
 
 Records made outside CI are listed here with their runs. `make crossings`
 ran the block benches at 14 crossings of transistor corner, passive
